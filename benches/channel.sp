@@ -1,0 +1,38 @@
+* channel: whole channel with its sequencer, a normal-mode event and one test-mode sequence
+* Gear stalls on the clock edges of the gate-level sequencer ("timestep too small" at clk),
+* so this deck integrates with trap, more iterations a step and a 10 GOhm shunt on every node.
+.option method=trap itl4=100 rshunt=1e10
+.param cdetector=50p ibias=10u ileak=100n charge=16f
+.include benches/bench_sources.inc
+.include spice/channel.spice
+.include spice/front_end.spice
+.include spice/wire_loads.spice
+.include build/sequencer/tm_sequencer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* LOGIC INPUTS
+vclk clk_s 0 pulse(0 {vdd_logic} 0.25u 1n 1n 499n 1u)
+rclk clk_s clk 50
+vrst_n rst_n_s 0 pwl(0 0 2.1u 0 {2.1u+1n} {vdd_logic})
+rrst_n rst_n_s rst_n 50
+vtest test_s 0 pwl(0 0 13.1u 0 {13.1u+1n} {vdd_logic})
+rtest test_s test 50
+vstart start_s 0 pwl(0 0 15.1u 0 {15.1u+1n} {vdd_logic} 76.6u {vdd_logic} {76.6u+1n} 0)
+rstart start_s start 50
+vreset_ext reset_ext_s 0 pwl(0 0 4.3u 0 {4.3u+1n} {vdd_logic} 4.8u {vdd_logic} {4.8u+1n} 0)
+rreset_ext reset_ext_s pd_reset_ext 50
+cready ready 0 10f
+
+* DETECTOR EVENT
+ipulse 0 in pwl(0 0 10u 0 {10u+2n} {charge/5n} {10u+10n} 0)
+
+xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_reset_ext ready
++ vdd vdd_logic 0 channel
+
+.control
+set num_threads=1
+save v(held) v(shaper_out) v(ready) v(start) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
+tran 20n 80u
+write channel.raw
+.endc
+.end

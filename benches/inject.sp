@@ -1,0 +1,22 @@
+* inject: internal 16 fC injection against 16 fC from the bench source
+.param cdetector=50p ibias=10u ileak=100n charge=16f
+.include benches/bench_sources.inc
+.include spice/front_end.spice
+.include spice/wire_loads.spice
+
+* STIMULUS
+ipulse 0 in pwl(0 0 1u 0 {1u+2n} {charge/5n} {1u+10n} 0)
+vfire fire_s 0 pwl(0 0 4u 0 {4u+1n} {vdd_logic})
+rfire fire_s inj_fire 50
+vlogic_low logic_low 0 0
+rlogic_low logic_low logic_in 50
+
+xfront in shaper_out held vref ibias vinj_lo vinj_hi logic_in logic_in inj_fire vdd vdd_logic 0
++ front_end
+
+.control
+set num_threads=1
+tran 0.5n 4.6u
+write inject.raw v(shaper_out)
+.endc
+.end

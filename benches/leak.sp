@@ -1,0 +1,24 @@
+* leak: baseline and gain for a detector leakage step from 0 to 500 nA
+.param cdetector=50p ibias=10u ileak=0 charge=16f
+.include benches/bench_sources.inc
+.include spice/front_end.spice
+.include spice/wire_loads.spice
+
+* STIMULUS
+ipulse 0 in pwl(0 0 1u 0 {1u+2n} {charge/5n} {1u+10n} 0)
+vlogic_low logic_low 0 0
+rlogic_low logic_low logic_in 50
+
+xfront in shaper_out held vref ibias vinj_lo vinj_hi logic_in logic_in logic_in vdd vdd_logic 0
++ front_end
+
+.control
+set num_threads=1
+tran 0.5n 1.6u
+write leak_0na.raw v(shaper_out)
+alterparam ileak=500n
+reset
+tran 0.5n 1.6u
+write leak_500na.raw v(shaper_out)
+.endc
+.end

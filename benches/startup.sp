@@ -1,0 +1,50 @@
+* startup: supplies and bench inputs ramped from 0 in 10 us, clock stopped
+* Gear stalls on the clock edges of the gate-level sequencer ("timestep too small" at clk),
+* so this deck integrates with trap, more iterations a step and a 10 GOhm shunt on every node.
+.option method=trap itl4=100 rshunt=1e10
+.param cdetector=50p ileak=100n charge=16f ramp=10u
+.include spice/channel.spice
+.include spice/front_end.spice
+.include spice/wire_loads.spice
+.include build/sequencer/tm_sequencer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* RAMPED SUPPLIES AND INPUTS
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vsupply_logic vdd_logic 0 pwl(0 0 {ramp} {vdd_logic})
+vref_source vref_s 0 pwl(0 0 {ramp} 1.2)
+rref vref_s vref 100
+iibias 0 ibias pwl(0 0 {ramp} 10u)
+ribias 0 ibias 10meg
+cibias ibias 0 2p
+vinj_lo_source vinj_lo_s 0 pwl(0 0 {ramp} 1.0)
+rinj_lo vinj_lo_s vinj_lo 100
+vinj_hi_source vinj_hi_s 0 pwl(0 0 {ramp} 1.1)
+rinj_hi vinj_hi_s vinj_hi 100
+
+* DETECTOR AND LOADS
+cdetector in 0 {cdetector}
+ileak 0 in pwl(0 0 {ramp} {ileak})
+ipulse 0 in pwl(0 0 900u 0 {900u+2n} {charge/5n} {900u+10n} 0)
+cload_shaper shaper_out 0 5p
+cload_held held 0 5p
+
+* LOGIC INPUTS, CLOCK STOPPED
+vlogic_low logic_low 0 0
+rclk logic_low clk 50
+rrst_n logic_low rst_n 50
+rtest logic_low test 50
+rstart logic_low start 50
+rreset_ext logic_low pd_reset_ext 50
+cready ready 0 10f
+
+xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_reset_ext ready
++ vdd vdd_logic 0 channel
+
+.control
+set num_threads=1
+save v(shaper_out) v(vdd)
+tran 100n 1m uic
+write startup.raw
+.endc
+.end

@@ -1,0 +1,168 @@
+"""Figures of the channel benches, from the raw files that their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from easel.enc import enc
+from easel.pulse import find_peak
+from easel.rawfile import read_raw
+
+CHARGE_FC = 16.0
+PULSE_START = 1e-6
+BASELINE = (0.5e-6, 0.99e-6)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def waveform(path, name):
+    plot = read_raw(path)[-1]
+    return plot["time"], plot[name]
+
+
+def gain(folder):
+    time, shaper = waveform(folder / "gain.raw", "v(shaper_out)")
+    peak = find_peak(time, shaper, BASELINE, PULSE_START, "positive")
+    return {"gain_mv_fc": peak.amplitude * 1e3 / CHARGE_FC, "peak_ns": peak.delay * 1e9}
+
+
+ELECTRON_FC = 1.602176634e-4
+
+# Groups of noise sources reported on their own, by instance path in the front end.
+NOISE_GROUPS = {"booster": "xfront.xrgc.xmb.", "mirror": "xfront.xmirror."}
+
+
+def device_totals(names):
+    """The per-device sums among ngspice's noise vectors, leaving out their parts (NAME_flicker)."""
+    return [name for name in names if "#" not in name and not any(name.startswith(other + "_") for other in names if other != name)]
+
+
+def noise(folder):
+    spectra = read_raw(folder / "noise_spectra.raw")[-1]
+    time, shaper = waveform(folder / "noise_pulse.raw", "v(shaper_out)")
+    peak = find_peak(time, shaper, BASELINE, PULSE_START, "positive")
+    per_electron = peak.amplitude / CHARGE_FC * ELECTRON_FC
+    freq = spectra["frequency"]
+    figures = {"enc_e": enc(freq, spectra["onoise_spectrum"], per_electron)}
+    for group, prefix in NOISE_GROUPS.items():
+        names = device_totals([name for name in spectra.names if name.startswith("onoise_n." + prefix)])
+        if not names:
+            raise SystemExit(f"no noise source under {prefix} in the noise spectra")
+        power = sum(spectra[name] ** 2 for name in names)
+        figures[f"enc_{group}_e"] = enc(freq, power ** 0.5, per_electron)
+    return figures
+
+
+def shaper_peak(path, start=PULSE_START):
+    time, shaper = waveform(path, "v(shaper_out)")
+    return find_peak(time, shaper, (start - 0.5e-6, start - 0.01e-6), start, "positive")
+
+
+def leak(folder):
+    before = shaper_peak(folder / "leak_0na.raw")
+    after = shaper_peak(folder / "leak_500na.raw")
+    return {"baseline_shift_mv": abs(after.baseline - before.baseline) * 1e3,
+            "gain_change_pct": abs(after.amplitude / before.amplitude - 1) * 100}
+
+
+INJECTION_START = 4e-6
+
+
+def inject(folder):
+    bench = shaper_peak(folder / "inject.raw")
+    internal = shaper_peak(folder / "inject.raw", INJECTION_START)
+    return {"error_pct": abs(internal.amplitude / bench.amplitude - 1) * 100}
+
+
+def crossing(time, value, level, after=0.0, rising=True):
+    """First time after a given time that value crosses level, linearly interpolated."""
+    above = value > level
+    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    if not edges.size:
+        return None
+    k = edges[0]
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def sample(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+EVENT = 10e-6
+POWER_WINDOW = (6e-6, 9.5e-6)
+
+
+def channel(folder):
+    plot = read_raw(folder / "channel.raw")[-1]
+    time, held = plot["time"], plot["v(held)"]
+    logic = float(np.median(plot["v(vdd_logic)"]))
+
+    # NORMAL-MODE EVENT
+    normal = sample(time, held, EVENT + 1.5e-6) - sample(time, held, EVENT - 0.1e-6)
+
+    # TEST-MODE SEQUENCE
+    fire = crossing(time, plot["v(xchan.inj_fire)"], logic / 2, after=EVENT)
+    if fire is None:
+        raise SystemExit("the sequencer never fired the injector")
+    ready = crossing(time, plot["v(ready)"], logic / 2, after=fire)
+    if ready is None:
+        raise SystemExit("ready never rose after the injection")
+    test = sample(time, held, ready + 0.5e-6) - sample(time, held, fire - 0.2e-6)
+
+    # HANDSHAKE
+    start_low = crossing(time, plot["v(start)"], logic / 2, after=ready, rising=False)
+    released = start_low and crossing(time, plot["v(ready)"], logic / 2, after=start_low, rising=False)
+    if released is None:
+        raise SystemExit("ready stayed high after start fell")
+
+    # IDLE POWER
+    window = (time >= POWER_WINDOW[0]) & (time <= POWER_WINDOW[1])
+    power = -(plot["v(vdd)"] * plot["i(vsupply)"] + plot["v(vdd_logic)"] * plot["i(vsupply_logic)"])
+    idle = np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])
+
+    return {"held_mv_fc": normal * 1e3 / CHARGE_FC, "test_error_pct": abs(test / normal - 1) * 100,
+            "power_mw": idle * 1e3, "ready_release_us": (released - start_low) * 1e6}
+
+
+SUPPLY_RAMP = 10e-6
+STARTUP_PULSE = 900e-6
+SETTLE_BAND = 5e-3
+VREF = 1.2
+
+
+def startup(folder):
+    time, shaper = waveform(folder / "startup.raw", "v(shaper_out)")
+    final = float(np.mean(shaper[(time > STARTUP_PULSE - 50e-6) & (time < STARTUP_PULSE - 10e-6)]))
+    peak = find_peak(time, shaper, (STARTUP_PULSE - 50e-6, STARTUP_PULSE - 10e-6), STARTUP_PULSE, "positive")
+    end_gain = peak.amplitude * 1e3 / CHARGE_FC
+
+    # A channel stuck at a rail also settles, so the end state must be the working one.
+    if abs(final - VREF) > SETTLE_BAND or not 8 <= end_gain <= 16:
+        raise SystemExit(f"no working state at the end of the ramp: baseline {final:.4f} V, "
+                         f"gain {end_gain:.3g} mV/fC")
+    before = time < STARTUP_PULSE - 10e-6
+    outside = np.flatnonzero(before & (np.abs(shaper - final) > SETTLE_BAND))
+    last = time[outside[-1] + 1] if outside.size else time[0]
+    return {"settle_us": max(last - SUPPLY_RAMP, 0.0) * 1e6, "final_offset_mv": (final - VREF) * 1e3,
+            "end_gain_mv_fc": end_gain}
+
+
+BENCHES = {"gain": gain, "noise": noise, "leak": leak, "inject": inject, "channel": channel, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m easel.post {{{','.join(BENCHES)}}}")
+    for name, value in BENCHES[argv[1]](run_folder()).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

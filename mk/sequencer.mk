@@ -1,0 +1,27 @@
+SEQUENCER_BUILD   := build/sequencer
+SEQUENCER_CELLDIR  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQUENCER_LIBERTY  = $(SEQUENCER_CELLDIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQUENCER_CELLS    = $(SEQUENCER_CELLDIR)/spice/sg13g2_stdcell.spice
+SEQUENCER_PORTS   := clk,rst_n,test,start,pd_reset_ext,pd_reset,pd_hold,inj_fire,ready
+
+.PHONY: sequencer test-rtl
+
+sequencer: $(SEQUENCER_BUILD)/tm_sequencer.spice
+
+test-rtl:
+	tests/rtl/run_tb.sh
+
+# Yosys scripts cannot expand $(PDK_ROOT), so the Liberty file is linked
+# into the build directory under its own name.
+$(SEQUENCER_BUILD)/sg13g2_stdcell_typ_1p20V_25C.lib:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(SEQUENCER_LIBERTY)" || { echo "missing $(SEQUENCER_LIBERTY)" >&2; exit 1; }
+	mkdir -p $(@D)
+	ln -sf $(SEQUENCER_LIBERTY) $@
+
+$(SEQUENCER_BUILD)/tm_sequencer.json: rtl/tm_sequencer.sv scripts/synth_sequencer.ys $(SEQUENCER_BUILD)/sg13g2_stdcell_typ_1p20V_25C.lib
+	yosys -q -l $(SEQUENCER_BUILD)/synth.log -s scripts/synth_sequencer.ys
+
+$(SEQUENCER_BUILD)/tm_sequencer.spice: $(SEQUENCER_BUILD)/tm_sequencer.json scripts/spice_netlist.py
+	python3 scripts/spice_netlist.py $< --cells $(SEQUENCER_CELLS) --top tm_sequencer \
+	    --ports $(SEQUENCER_PORTS) --power vdd_logic --ground vss --target sequencer -o $@

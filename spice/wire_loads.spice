@@ -1,0 +1,47 @@
+* estimated wire loads, schematic only
+
+.subckt wire_loads in outp shaper_out held ctrl ifix vcn vbp_in ib_servo ib_shaper ib_pd vref
++ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb g1 mirror_gate shaper_x hold_gate vss
+
+* SIGNAL PATH
+xc_in in vss cparasitic c=150f
+xc_outp outp vss cparasitic c=30f
+xc_shaper_out shaper_out vss cparasitic c=60f
+xc_held held vss cparasitic c=40f
+
+* INNER NETS
+xc_g1 g1 vss cparasitic c=10f
+xc_mirror_gate mirror_gate vss cparasitic c=10f
+xc_shaper_x shaper_x vss cparasitic c=3f
+xc_hold_gate hold_gate vss cparasitic c=5f
+
+* SERVO AND BIAS
+xc_ctrl ctrl vss cparasitic c=20f
+xc_ifix ifix vss cparasitic c=20f
+xc_vcn vcn vss cparasitic c=20f
+xc_vbp_in vbp_in vss cparasitic c=20f
+xc_ib_servo ib_servo vss cparasitic c=20f
+xc_ib_shaper ib_shaper vss cparasitic c=20f
+xc_ib_pd ib_pd vss cparasitic c=20f
+xc_vref vref vss cparasitic c=40f
+
+* LEVEL SHIFTER OUTPUTS
+xc_pd_rst pd_rst vss cparasitic c=10f
+xc_pd_rst_b pd_rst_b vss cparasitic c=10f
+xc_pd_hold_h pd_hold_h vss cparasitic c=10f
+xc_pd_hold_hb pd_hold_hb vss cparasitic c=10f
+xc_inj_fire_h inj_fire_h vss cparasitic c=10f
+xc_inj_fire_hb inj_fire_hb vss cparasitic c=10f
+.ends wire_loads
+
+.subckt logic_wire_loads clk rst_n test start pd_reset_ext pd_reset pd_hold inj_fire ready vss
+xc_clk clk vss cparasitic c=30f
+xc_rst_n rst_n vss cparasitic c=20f
+xc_test test vss cparasitic c=20f
+xc_start start vss cparasitic c=20f
+xc_pd_reset_ext pd_reset_ext vss cparasitic c=20f
+xc_ready ready vss cparasitic c=20f
+xc_pd_reset pd_reset vss cparasitic c=15f
+xc_pd_hold pd_hold vss cparasitic c=15f
+xc_inj_fire inj_fire vss cparasitic c=15f
+.ends logic_wire_loads

@@ -1,0 +1,57 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix. Figures are from the
+schematic at tt_27C_3v3 unless a note says otherwise.
+
+## Shaper gain 7 mV/fC with a 145 ns peak
+
+The Sallen-Key values of the idealised network (C1 50 fF, C2 75 fF, R2 400 kOhm) gave
+7.0 mV/fC at 145 ns on transistors. The bodies of R_T and R2, the drains of M1 and the mirror
+cascode and the wiring put about 150 fF on `outp`, and the PMOS input pair adds about as much
+as C2 at the OTA input. We raised the OTA tail to 160 uA for bandwidth and swept the network
+on transistors: C1 = C2 = 24 fF and R2 = 250 kOhm give about 10 mV/fC at 100 ns with the
+estimated wire loads. The small capacitors make the gain follow the parasitics, so it is rerun
+extracted once the input core is drawn.
+
+## Channel bench stopped with "timestep too small" on `clk`
+
+The clock reached the sequencer's first gates through 50 Ohm with almost no capacitance, and
+the transient stopped at a clock edge after 27 us. The logic inputs now carry their estimated
+wire capacitance (20 to 30 fF) in `spice/wire_loads.spice`, as the pins will.
+
+## Channel operating point takes a minute
+
+With the sequencer's 103 cells as PSP transistors, ngspice needs about 7000 iterations of
+gmin stepping for the operating point, about 60 s, before the transient starts. Source
+stepping alone fails. The transient costs about 4 s per microsecond. We kept the default
+solver and budget the channel bench at about 6 minutes a corner.
+
+## Raw files with duplicate noise names
+
+ngspice lists the flicker noise of every PSP device twice in a `.noise` raw file, and rppd's
+noise names hold spaces. The reader refused the file. It now splits the variable list on tabs
+and keeps a repeated name as `NAME#2`, and the noise bench adds only the per-device totals.
+
+## Peak detector read low with a gate-driven charger
+
+The first peak detector drove the PMOS charger's gate directly, with an Rz-Cc network to
+`vdd`. It was stable but read 7.6 % low at 176 mV, because the gate idles near `vdd` and the
+OTA's limited gain turned the 0.65 V needed to switch the charger on into a 35 mV lag. The
+charger is now a 4:1 mirror of a PMOS diode that the OTA sinks current from, so the loop sets
+the charging current and has no dead zone.
+
+## Peak detector offset and hold kick
+
+A plain five-transistor OTA into the diode held `held` about 7 mV above `in`, because the
+pair's drains sat at different voltages. Cascodes and a small level-shift resistor in the load
+mirror removed it. A tail switch on `hold_b` kicked `held` by 0.7 mV (1.4 mV at ff, 85 C)
+through the pair's gate-source capacitance, so it was removed and the hold pulls only the
+charger gate to `vdd`. The `hold` port is therefore unused inside the cell.
+
+## Open points
+
+- The peak detector's margin falls below 45 degrees at charger currents under about 0.4 uA at
+  ss and sf, -40 C (38 degrees at 0.2 uA). The judged currents (1, 20 and 65 uA) keep 53 degrees
+  or more.
+- At ff, 85 C the idle `held` creeps about 9 mV above `in`, so the smallest pulses read high
+  there.
