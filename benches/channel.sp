@@ -19,7 +19,7 @@ vtest test_s 0 pwl(0 0 13.1u 0 {13.1u+1n} {vdd_logic})
 rtest test_s test 50
 vstart start_s 0 pwl(0 0 15.1u 0 {15.1u+1n} {vdd_logic} 76.6u {vdd_logic} {76.6u+1n} 0)
 rstart start_s start 50
-vreset_ext reset_ext_s 0 pwl(0 0 4.3u 0 {4.3u+1n} {vdd_logic} 4.8u {vdd_logic} {4.8u+1n} 0)
+vreset_ext reset_ext_s 0 pwl(0 {vdd_logic} 1u {vdd_logic} {1u+1n} 0 4.3u 0 {4.3u+1n} {vdd_logic} 4.8u {vdd_logic} {4.8u+1n} 0)
 rreset_ext reset_ext_s pd_reset_ext 50
 cready ready 0 10f
 

@@ -14,10 +14,11 @@ bshaper src 0 v = 1.2 + (time > tstart ? amplitude*pow((time-tstart)/tpeak, 2)*e
 rshaper src in 1k
 
 * CONTROLS
-* Reset from 0.1 us to 0.5 us, hold from thold to the end, as from the level shifters.
-vrst rst_s 0 pulse(0 {vdd} 100n 1n 1n 400n 10u)
+* Reset until 0.5 us, which also gives the held node its operating point, and hold from thold
+* to the end, as from the level shifters.
+vrst rst_s 0 pwl(0 {vdd} 0.5u {vdd} {0.5u+1n} 0)
 rrst rst_s rst 200
-vrst_b rst_b_s 0 pulse({vdd} 0 100n 1n 1n 400n 10u)
+vrst_b rst_b_s 0 pwl(0 0 0.5u 0 {0.5u+1n} {vdd})
 rrst_b rst_b_s rst_b 200
 vhold hold_s 0 pwl(0 0 {thold} 0 {thold+1n} {vdd})
 rhold hold_s hold 200

@@ -6,7 +6,8 @@
 
 * STIMULUS
 ipulse 0 in pwl(0 0 1u 0 {1u+2n} {charge/5n} {1u+10n} 0)
-vpd_reset pd_reset_s 0 0
+* The held node has no DC path of its own, so the peak detector stays in reset.
+vpd_reset pd_reset_s 0 {vdd_logic}
 rpd_reset pd_reset_s pd_reset 50
 vpd_hold pd_hold_s 0 0
 rpd_hold pd_hold_s pd_hold 50

@@ -6,10 +6,13 @@
 
 * STIMULUS
 ipulse 0 in pwl(0 0 1u 0 {1u+2n} {charge/5n} {1u+10n} 0)
+* The held node has no DC path of its own, so the peak detector stays in reset.
 vlogic_low logic_low 0 0
 rlogic_low logic_low logic_in 50
+vlogic_high logic_high 0 {vdd_logic}
+rlogic_high logic_high reset_in 50
 
-xfront in shaper_out held vref ibias vinj_lo vinj_hi logic_in logic_in logic_in vdd vdd_logic 0
+xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in logic_in vdd vdd_logic 0
 + front_end
 
 .control

@@ -63,11 +63,14 @@ LOOPS = {
               "cases": {"nominal": {}}, "sweep": "dec 20 0.1 100meg"},
     "pd": {"subckt": "peak_detector", "net": "gate", "model": "sg13_hv_pmos", "position": 1, "where": {0: "held"},
            "moved": "load",
-           "cases": {"load_1u": {"iheld": "1u"}, "load_20u": {"iheld": "20u"}, "load_65u": {"iheld": "65u"}},
+           "cases": {"load_1u": {"iheld": "1u", "reset_level": "0"}, "load_20u": {"iheld": "20u", "reset_level": "0"},
+                     "load_65u": {"iheld": "65u", "reset_level": "0"}},
            "sweep": "dec 20 1k 10g"},
 }
 
-DEFAULTS = {"ibias": "10u", "ileak": "100n", "cdetector": "50p", "iheld": "0"}
+# The held node has no DC path of its own, so the peak detector stays in reset unless its own
+# loop is measured with a load current.
+DEFAULTS = {"ibias": "10u", "ileak": "100n", "cdetector": "50p", "iheld": "0", "reset_level": "vdd_logic"}
 
 DECK = """* {name} loop gain, case {case}
 .include {header}
@@ -76,8 +79,10 @@ DECK = """* {name} loop gain, case {case}
 .include {root}/benches/bench_sources.inc
 vlogic_low logic_low 0 0
 rlogic_low logic_low logic_in 50
+vreset reset_s 0 {{reset_level}}
+rreset reset_s reset_in 50
 iheld held 0 {{iheld}}
-xfront in shaper_out held vref ibias vinj_lo vinj_hi logic_in logic_in logic_in vdd vdd_logic 0
+xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in logic_in vdd vdd_logic 0
 + front_end
 .control
 set num_threads=1

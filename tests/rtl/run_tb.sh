@@ -16,7 +16,7 @@ mkdir -p "$build"
 iverilog -g2012 -Wall -Wno-timescale -s tb_tm_sequencer -o "$build/tb_tm_sequencer.vvp" \
     "$root/rtl/tm_sequencer.sv" "$root/tests/rtl/tb_tm_sequencer.sv" || exit 1
 
-# vvp exits 0 after $fatal in some builds, so the printed count decides as well.
+# Run, then check both the exit status and the count
 (cd "$build" && vvp -n tb_tm_sequencer.vvp) | tee "$log"
 status=${PIPESTATUS[0]}
 

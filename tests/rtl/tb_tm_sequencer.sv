@@ -237,7 +237,7 @@ module tb_tm_sequencer;
         tick();
     endtask
 
-    // Change test a few ns before or after an edge, the outputs follow on the third edge
+    // Change test a few ns before or after an edge, the outputs then follow on the third edge
     task automatic test_near_edge(input logic value, input int offset,
                                   input logic [3:0] earlier, input logic [3:0] later);
         #(PERIOD - 10 + offset) test = value;
