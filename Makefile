@@ -21,7 +21,7 @@ include mk/sequencer.mk
 
 # TESTS AND SIGN-OFF
 deps:
-	python3 -m pip install -q --disable-pip-version-check numpy scipy pytest
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
 
 test: deps all
 	python3 -m pytest -q tests

@@ -1,7 +1,7 @@
 * channel: whole channel with its sequencer, a normal-mode event and one test-mode sequence
-* Gear stalls on the clock edges of the gate-level sequencer ("timestep too small" at clk),
-* so this deck integrates with trap, more iterations a step and a 10 GOhm shunt on every node.
-.option method=trap itl4=100 rshunt=1e10
+* With steps of 20 ns the gate-level sequencer stalls at clock edges ("timestep too small" at clk),
+* so this deck takes more iterations a step, a 10 GOhm shunt on every node and steps of 5 ns at most.
+.option itl4=100 rshunt=1e10
 .param cdetector=50p ibias=10u ileak=100n charge=16f
 .include benches/bench_sources.inc
 .include spice/channel.spice
@@ -23,8 +23,10 @@ vreset_ext reset_ext_s 0 pwl(0 {vdd_logic} 1u {vdd_logic} {1u+1n} 0 4.3u 0 {4.3u
 rreset_ext reset_ext_s pd_reset_ext 50
 cready ready 0 10f
 
-* DETECTOR EVENT
-ipulse 0 in pwl(0 0 10u 0 {10u+2n} {charge/5n} {10u+10n} 0)
+* DETECTOR EVENTS
+* The event at 3 us is cleared by the 500 ns external reset between clock edges, so the event at
+* 10 us reads its own charge only if that reset reached the peak detector.
+ipulse 0 in pwl(0 0 3u 0 {3u+2n} {charge/5n} {3u+10n} 0 10u 0 {10u+2n} {charge/5n} {10u+10n} 0)
 
 xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_reset_ext ready
 + vdd vdd_logic 0 channel
@@ -32,7 +34,7 @@ xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_rese
 .control
 set num_threads=1
 save v(held) v(shaper_out) v(ready) v(start) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
-tran 20n 80u
+tran 5n 80u
 write channel.raw
 .endc
 .end

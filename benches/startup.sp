@@ -1,7 +1,4 @@
 * startup: supplies and bench inputs ramped from 0 in 10 us, clock stopped
-* Gear stalls on the clock edges of the gate-level sequencer ("timestep too small" at clk),
-* so this deck integrates with trap, more iterations a step and a 10 GOhm shunt on every node.
-.option method=trap itl4=100 rshunt=1e10
 .param cdetector=50p ileak=100n charge=16f ramp=10u
 .include spice/channel.spice
 .include spice/front_end.spice

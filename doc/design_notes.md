@@ -26,6 +26,16 @@ gmin stepping for the operating point, about 60 s, before the transient starts. 
 stepping alone fails. The transient costs about 4 s per microsecond. We kept the default
 solver and budget the channel bench at about 6 minutes a corner.
 
+## Wrong operating point at -40 C
+
+At ss_m40C_3v0 and sf_m40C_3v6 every front-end bench read nothing: the shaper output sat near
+0.1 V and M1 was off. ngspice had failed its operating point (gmin and source stepping both) and
+fell back to a transient operating point, which stopped in a state that was still moving. The
+cause is the peak detector: `held` has no DC path when the detector neither tracks a load nor is
+reset, so the operating point is singular. Every bench now holds the detector in reset at t = 0
+(the channel bench through `pd_reset_ext` for the first microsecond), which is also how the chip
+powers up, and the loop bench of the peak detector draws its DC load current from `held`.
+
 ## Raw files with duplicate noise names
 
 ngspice lists the flicker noise of every PSP device twice in a `.noise` raw file, and rppd's
