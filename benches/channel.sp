@@ -1,6 +1,6 @@
 * channel: whole channel with its sequencer, a normal-mode event and one test-mode sequence
-* With steps of 20 ns the gate-level sequencer stalls at clock edges ("timestep too small" at clk),
-* so this deck takes more iterations a step, a 10 GOhm shunt on every node and steps of 5 ns at most.
+* With longer steps the gate-level sequencer stalls at clock edges ("timestep too small" at clk),
+* so this deck takes more iterations a step, a 10 GOhm shunt on every node and steps of 2 ns at most.
 .option itl4=100 rshunt=1e10
 .param cdetector=50p ibias=10u ileak=100n charge=16f
 .include benches/bench_sources.inc
@@ -34,7 +34,7 @@ xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_rese
 .control
 set num_threads=1
 save v(held) v(shaper_out) v(ready) v(start) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
-tran 5n 80u
+tran 2n 80u
 write channel.raw
 .endc
 .end

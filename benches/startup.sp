@@ -1,4 +1,7 @@
 * startup: supplies and bench inputs ramped from 0 in 10 us, clock stopped
+* The gate-level sequencer can stall the ramp ("timestep too small"), so this deck takes more
+* iterations a step and a 10 GOhm shunt on every node.
+.option itl4=100 rshunt=1e10
 .param cdetector=50p ileak=100n charge=16f ramp=10u
 .include spice/channel.spice
 .include spice/front_end.spice

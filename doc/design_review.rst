@@ -97,8 +97,10 @@ covers it. Findings marked "not built yet" belong to parts that stand on
        value, and a short ``start`` could be missed while ``ready`` still reported success.
      - serious
      - Four-phase handshake: ``start`` stays high until ``ready``, READY ends when ``start``
-       falls, and ``ready`` is low before the next ``start``.
-     - sequencer testbench (repeated starts); bench ``channel`` prints ``ready_release_us``
+       falls, and ``ready`` is low before the next ``start``. Every rising ``start`` also
+       toggles a flop clocked by ``start`` itself, so a pulse shorter than a clock is still
+       served. Two injections of different charge in one analog run are not built yet.
+     - sequencer testbench (repeated starts); row ``handshake`` (bench ``channel``)
    * - C3
      - The startup figure passed a channel stuck at a rail, because a rail also settles.
      - serious
@@ -111,4 +113,5 @@ covers it. Findings marked "not built yet" belong to parts that stand on
      - serious
      - ``pd_reset_ext`` reaches ``pd_reset`` through gating only. The enable changes in RESET
        or IDLE.
-     - sequencer testbench (500 ns reset between edges); bench ``channel`` uses such a reset
+     - sequencer testbench (500 ns reset between edges); row ``external_reset``, and the rows
+       ``function`` and ``function_typical``, whose first event only that reset clears

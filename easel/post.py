@@ -96,6 +96,7 @@ def sample(time, value, at):
 
 
 EVENT = 10e-6
+EXTERNAL_RESET = 4.3e-6
 POWER_WINDOW = (6e-6, 9.5e-6)
 
 
@@ -116,6 +117,11 @@ def channel(folder):
         raise SystemExit("ready never rose after the injection")
     test = sample(time, held, ready + 0.5e-6) - sample(time, held, fire - 0.2e-6)
 
+    # EXTERNAL RESET
+    reset = crossing(time, plot["v(xchan.pd_reset)"], logic / 2, after=EXTERNAL_RESET - 0.1e-6)
+    if reset is None or reset > EVENT:
+        raise SystemExit("the external reset never reached the peak detector")
+
     # HANDSHAKE
     start_low = crossing(time, plot["v(start)"], logic / 2, after=ready, rising=False)
     released = start_low and crossing(time, plot["v(ready)"], logic / 2, after=start_low, rising=False)
@@ -128,7 +134,8 @@ def channel(folder):
     idle = np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])
 
     return {"held_mv_fc": normal * 1e3 / CHARGE_FC, "test_error_pct": abs(test / normal - 1) * 100,
-            "power_mw": idle * 1e3, "ready_release_us": (released - start_low) * 1e6}
+            "power_mw": idle * 1e3, "ready_release_us": (released - start_low) * 1e6,
+            "reset_delay_ns": (reset - EXTERNAL_RESET) * 1e9}
 
 
 SUPPLY_RAMP = 10e-6

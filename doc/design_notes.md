@@ -13,11 +13,18 @@ on transistors: C1 = C2 = 24 fF and R2 = 250 kOhm give about 10 mV/fC at 100 ns 
 estimated wire loads. The small capacitors make the gain follow the parasitics, so it is rerun
 extracted once the input core is drawn.
 
-## Channel bench stopped with "timestep too small" on `clk`
+## Channel bench stopped with "timestep too small" at clock edges
 
-The clock reached the sequencer's first gates through 50 Ohm with almost no capacitance, and
-the transient stopped at a clock edge after 27 us. The logic inputs now carry their estimated
-wire capacitance (20 to 30 fF) in `spice/wire_loads.spice`, as the pins will.
+With 20 ns steps the channel transient stopped at a clock edge somewhere between 15 and 45 us,
+naming `clk`, `vref`, `vinj_lo` or `shaper_out` as the node in trouble. The sequencer alone,
+its clock fed through 50 Ohm, stopped the same way, so the gate-level logic is the cause and the
+named node is only where Newton failed. We tried trap against gear, more iterations a step, a
+10 GOhm shunt on every node, tighter and looser tolerances, 1 pF on the logic pins and a clock
+input buffer. Looser tolerances (reltol 5e-3) ran through but miscounted TRACK (29 clocks
+instead of 50), so they were dropped. Gear with 100 iterations a step, the 10 GOhm shunt and
+steps of at most 5 ns ran the whole 80 us with the right sequence, in about 14 minutes at tt. The
+logic inputs also carry their estimated wire capacitance (20 to 30 fF) in
+`spice/wire_loads.spice`.
 
 ## Channel operating point takes a minute
 
