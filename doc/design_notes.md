@@ -15,23 +15,26 @@ extracted once the input core is drawn.
 
 ## Channel bench stopped with "timestep too small" at clock edges
 
-With 20 ns steps the channel transient stopped at a clock edge somewhere between 15 and 45 us,
-naming `clk`, `vref`, `vinj_lo` or `shaper_out` as the node in trouble. The sequencer alone,
-its clock fed through 50 Ohm, stopped the same way, so the gate-level logic is the cause and the
-named node is only where Newton failed. We tried trap against gear, more iterations a step, a
-10 GOhm shunt on every node, tighter and looser tolerances, 1 pF on the logic pins and a clock
-input buffer. Looser tolerances (reltol 5e-3) ran through but miscounted TRACK (29 clocks
-instead of 50), so they were dropped. Gear with 100 iterations a step, the 10 GOhm shunt and
-steps of at most 5 ns ran the whole 80 us with the right sequence, in about 14 minutes at tt. The
-logic inputs also carry their estimated wire capacitance (20 to 30 fF) in
-`spice/wire_loads.spice`.
+With 20 ns steps the channel transient stopped at the start of a rising clock edge somewhere
+between 15 and 80 us, naming `clk`, `vref`, `vinj_lo` or `shaper_out` as the node in trouble.
+The sequencer alone, its clock fed through 50 Ohm, stopped the same way, so the gate-level logic
+is the cause and the named node is only where Newton failed. A dump of every node before the
+failure shows internal stack nodes of the cells floating at odd levels (0.53 V, -0.08 V), which
+points at nearly isolated nodes, but no option that we tried removed the failure for every run:
+trap against gear, 100 iterations a step, a shunt of 10 GOhm down to 10 MOhm on every node, KLU,
+tighter and looser tolerances, 1 pF on the logic pins, a clock input buffer and smooth source
+edges. Looser tolerances (reltol 5e-3) ran through but miscounted TRACK (29 clocks instead of
+50), so they were dropped. Gear with 100 iterations a step, the 10 GOhm shunt and steps of at
+most 2 ns ran the whole 80 us with the right sequence in both runs made before sign-off (the
+sequencer alone, and the whole channel at tt in about 19 minutes with other runs beside it). The channel bench uses those settings. The logic inputs also carry their
+estimated wire capacitance (20 to 30 fF) in `spice/wire_loads.spice`.
 
 ## Channel operating point takes a minute
 
 With the sequencer's 103 cells as PSP transistors, ngspice needs about 7000 iterations of
 gmin stepping for the operating point, about 60 s, before the transient starts. Source
-stepping alone fails. The transient costs about 4 s per microsecond. We kept the default
-solver and budget the channel bench at about 6 minutes a corner.
+stepping alone fails. We kept the default solver. With the 2 ns steps above, the channel bench
+is the longest run of sign-off.
 
 ## Wrong operating point at -40 C
 
