@@ -1,6 +1,7 @@
 * channel: whole channel with its sequencer, a normal-mode event and one test-mode sequence
-* With longer steps the gate-level sequencer stalls at clock edges ("timestep too small" at clk),
-* so this deck takes more iterations a step, a 10 GOhm shunt on every node and steps of 2 ns at most.
+* The gate-level sequencer can stall ngspice at clock edges ("timestep too small"). Its netlist
+* carries 5 fF on every node inside its cells for that (mk/sequencer.mk), and this deck takes more
+* iterations a step, a 10 GOhm shunt on every node and steps of 2 ns at most (doc/design_notes.md).
 .option itl4=100 rshunt=1e10
 .param cdetector=50p ibias=10u ileak=100n charge=16f
 .include benches/bench_sources.inc

@@ -1,6 +1,7 @@
 * startup: supplies and bench inputs ramped from 0 in 10 us, clock stopped
-* The gate-level sequencer can stall the ramp ("timestep too small"), so this deck takes more
-* iterations a step and a 10 GOhm shunt on every node.
+* The gate-level sequencer can stall the ramp ("timestep too small"). Its netlist carries 5 fF on
+* every node inside its cells for that (mk/sequencer.mk), and this deck takes more iterations a
+* step and a 10 GOhm shunt on every node (doc/design_notes.md).
 .option itl4=100 rshunt=1e10
 .param cdetector=50p ileak=100n charge=16f ramp=10u
 .include spice/channel.spice

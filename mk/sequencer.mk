@@ -22,6 +22,11 @@ $(SEQUENCER_BUILD)/sg13g2_stdcell_typ_1p20V_25C.lib:
 $(SEQUENCER_BUILD)/tm_sequencer.json: rtl/tm_sequencer.sv scripts/synth_sequencer.ys $(SEQUENCER_BUILD)/sg13g2_stdcell_typ_1p20V_25C.lib
 	yosys -q -l $(SEQUENCER_BUILD)/synth.log -s scripts/synth_sequencer.ys
 
-$(SEQUENCER_BUILD)/tm_sequencer.spice: $(SEQUENCER_BUILD)/tm_sequencer.json scripts/spice_netlist.py
+# The 5 fF on every node inside the cells is a simulation aid, not a parasitic
+# estimate: without it ngspice stops with "timestep too small" when the cells
+# switch at -40 C (doc/design_notes.md). It slows the gates and touches no
+# analog node.
+$(SEQUENCER_BUILD)/tm_sequencer.spice: $(SEQUENCER_BUILD)/tm_sequencer.json scripts/spice_netlist.py mk/sequencer.mk
 	python3 scripts/spice_netlist.py $< --cells $(SEQUENCER_CELLS) --top tm_sequencer \
-	    --ports $(SEQUENCER_PORTS) --power vdd_logic --ground vss --target sequencer -o $@
+	    --ports $(SEQUENCER_PORTS) --power vdd_logic --ground vss --inner-cap 5f \
+	    --target sequencer -o $@

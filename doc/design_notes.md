@@ -25,9 +25,41 @@ trap against gear, 100 iterations a step, a shunt of 10 GOhm down to 10 MOhm on 
 tighter and looser tolerances, 1 pF on the logic pins, a clock input buffer and smooth source
 edges. Looser tolerances (reltol 5e-3) ran through but miscounted TRACK (29 clocks instead of
 50), so they were dropped. Gear with 100 iterations a step, the 10 GOhm shunt and steps of at
-most 2 ns ran the whole 80 us with the right sequence in both runs made before sign-off (the
-sequencer alone, and the whole channel at tt in about 19 minutes with other runs beside it). The channel bench uses those settings. The logic inputs also carry their
-estimated wire capacitance (20 to 30 fF) in `spice/wire_loads.spice`.
+most 2 ns ran the whole 80 us at tt in about 19 minutes, and the channel bench took those
+settings. The logic inputs also carry their estimated wire capacitance (20 to 30 fF) in
+`spice/wire_loads.spice`.
+
+## Channel and start-up benches still stopped at -40 C and at ff
+
+The 2 ns steps were not enough at the other corners. The channel bench stopped at sf_m40C_3v6
+at 19.25 us, and with other tolerances at 24.75 us; at ss_m40C_3v0 and ff_85C_3v6 it stopped
+between 18 and 45 us in trial runs. The start-up bench stopped at ss_m40C_3v0 at 4.47 us, in
+the supply ramp with the clock stopped. Each time Newton failed from one accepted point at every
+step down to 1e-19 s.
+
+A deck with the sequencer alone on the same 10 us supply ramp reproduces it in 12 s: at ss and
+-40 C it stops at 4.48 us, where the latch nodes of all the flip-flops leave subthreshold
+together (the logic supply is at 0.48 V). It also stops at ss from -40 C to 27 C and at tt,
+-40 C, and runs at tt, 27 C. These did not change the outcome on that deck: trap, backward Euler
+(maxord 1), KLU, 1000 iterations a step, reltol 1e-3, tighter abstol and vntol, chgtol and
+trtol, gmin 1e-11 and 1e-10, a 0 Ohm drive of the logic inputs, and 2 fF or 5 fF on every net
+between the cells. Steps of at most 20 ns let it run (50 ns did not), and so did ngspice's
+`cshunt`, a capacitor from every node to ground, of 2 fF or more (1 fF did not). 3 fF on every
+node inside the cells let it run, 2 fF did not. The cause is therefore the nodes inside the
+standard cells, stack and latch nodes that carry only their junctions and, at low temperature
+and low supply, are held by leakage alone.
+
+`cshunt` also loads the analog nodes. The gain bench at tt read 9.97 mV/fC without it, 9.55
+with 3 fF and 8.69 with 10 fF, because the shaper's capacitors are 24 fF, so it was not used.
+The sequencer's netlist now carries 5 fF on every node inside its cells, written by
+`scripts/spice_netlist.py --inner-cap` from the kit's cell netlist (552 capacitors), and no
+analog node is touched. It is a simulation aid, not an estimate of the cells' parasitics; it
+slows the gates, which only the handshake and external-reset rows see. With it, runs of the
+decks outside sign-off went through at all four corners: the sequencer alone with the clock
+running at sf with 3 fF and 5 fF, the start-up bench (settling 104, 125, 81 and 107 us at tt,
+ss, ff and sf) and the channel bench. At tt the channel read 9.78 mV/fC and a test-mode error
+of 1.64 %, the same as the run without the capacitors. Steps of 10 ns still stopped the channel
+at ss (tried with 10 fF of `cshunt`), so the 2 ns steps stay.
 
 ## Channel operating point takes a minute
 
@@ -73,5 +105,11 @@ charger gate to `vdd`. The `hold` port is therefore unused inside the cell.
 - The peak detector's margin falls below 45 degrees at charger currents under about 0.4 uA at
   ss and sf, -40 C (38 degrees at 0.2 uA). The judged currents (1, 20 and 65 uA) keep 53 degrees
   or more.
-- At ff, 85 C the idle `held` creeps about 9 mV above `in`, so the smallest pulses read high
-  there.
+- At ff, 85 C `held` creeps upwards whenever the detector tracks with no pulse: in the channel
+  bench of the sign-off run on 2026-12-23 (schematic) it rose 22 mV in the 5 us between the
+  external reset and the normal event, and 45 mV in the 50 us of TRACK, about 6 nA into the
+  7 pF. Each reading starts from the raised level, so the normal event read 8.13 mV/fC against
+  a shaper peak of about 9.5, and the test-mode reading was 31 % low (row `test_mode`, at most
+  15 %, on `signoff/pending`). The source is not traced yet. The first suspect is the charger,
+  which mirrors 4:1 whatever residual current the OTA still sinks from the diode when it is
+  off.
