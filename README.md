@@ -84,4 +84,4 @@ Both install the Python packages they use (numpy, scipy, pytest). `bash .ci/run`
 the Debian packages and then calls `make check`. On an 8-core machine `signoff run` took
 37 minutes in the run of 2026-12-23: 19 for the rows, where the four whole-channel transients
 (about 18 minutes each, side by side) are the longest, and 18 for the two planted faults, each
-a channel transient at typical. `make typical` takes about 15 minutes.
+a channel transient at typical. `make typical` runs one channel transient at typical.
