@@ -12,12 +12,8 @@ def test_sequencer_testbench():
         text=True,
     )
     output = result.stdout + result.stderr
-    # A crash or a missing count fails; failed cases are listed misses that the
-    # testbench prints, not a failure of this test.
+    # run_tb.sh fails on a crash or a missing count; failed cases are listed
+    # misses that it prints, not a failure of this test.
     assert result.returncode == 0, output
-    counts = [line for line in result.stdout.splitlines() if line.startswith("failures = ")]
-    assert counts, output
-    misses = int(counts[-1].split("=")[1])
-    if misses:
-        print(f"sequencer testbench: {misses} listed misses")
+    if "listed misses" in result.stdout:
         print(output)

@@ -31,7 +31,8 @@ settings. The logic inputs also carry their estimated wire capacitance (20 to 30
 
 ## Channel and start-up benches still stopped at -40 C and at ff
 
-The 2 ns steps were not enough at the other corners. The channel bench stopped at sf_m40C_3v6
+The figures in this note come from the schematic, in decks run on their own on 2026-12-23,
+outside sign-off. The 2 ns steps were not enough at the other corners. The channel bench stopped at sf_m40C_3v6
 at 19.25 us, and with other tolerances at 24.75 us; at ss_m40C_3v0 and ff_85C_3v6 it stopped
 between 18 and 45 us in trial runs. The start-up bench stopped at ss_m40C_3v0 at 4.47 us, in
 the supply ramp with the clock stopped. Each time Newton failed from one accepted point at every
