@@ -9,7 +9,7 @@
 .include spice/front_end.spice
 .include spice/wire_loads.spice
 .include build/sequencer/tm_sequencer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/sequencer/sg13g2_stdcell.spice
 
 * LOGIC INPUTS
 vclk clk_s 0 pulse(0 {vdd_logic} 0.25u 1n 1n 499n 1u)

@@ -8,7 +8,7 @@
 .include spice/front_end.spice
 .include spice/wire_loads.spice
 .include build/sequencer/tm_sequencer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/sequencer/sg13g2_stdcell.spice
 
 * RAMPED SUPPLIES AND INPUTS
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})

@@ -43,7 +43,7 @@ C {lab_pin.sym} 180 220 0 0 {name=l117 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 250 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 220 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {replica current, 10 uA} 260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 220 0 0 {name=MPR l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 220 0 0 {name=MPR l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 250 0 0 {name=l120 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 600 220 0 0 {name=l121 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 640 190 0 0 {name=l122 sig_type=std_logic lab=sr}

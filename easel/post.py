@@ -35,8 +35,10 @@ def gain(folder):
 
 ELECTRON_FC = 1.602176634e-4
 
-# Groups of noise sources reported on their own, by instance path in the front end.
-NOISE_GROUPS = {"booster": "xfront.xrgc.xmb.", "mirror": "xfront.xmirror."}
+# Noise sources reported on their own, by the start of their names in the raw file. Each must
+# be present, so a source that ngspice leaves silent fails the bench.
+NOISE_GROUPS = {"booster": "onoise_n.xfront.xrgc.xmb.", "mirror": "onoise_n.xfront.xmirror.",
+                "shot": "onoise_rshot"}
 
 
 def device_totals(names):
@@ -52,7 +54,7 @@ def noise(folder):
     freq = spectra["frequency"]
     figures = {"enc_e": enc(freq, spectra["onoise_spectrum"], per_electron)}
     for group, prefix in NOISE_GROUPS.items():
-        names = device_totals([name for name in spectra.names if name.startswith("onoise_n." + prefix)])
+        names = device_totals([name for name in spectra.names if name.startswith(prefix)])
         if not names:
             raise SystemExit(f"no noise source under {prefix} in the noise spectra")
         power = sum(spectra[name] ** 2 for name in names)
@@ -60,9 +62,9 @@ def noise(folder):
     return figures
 
 
-def shaper_peak(path, start=PULSE_START):
+def shaper_peak(path, start=PULSE_START, stop=None):
     time, shaper = waveform(path, "v(shaper_out)")
-    return find_peak(time, shaper, (start - 0.5e-6, start - 0.01e-6), start, "positive")
+    return find_peak(time, shaper, (start - 0.5e-6, start - 0.01e-6), start, "positive", stop)
 
 
 def leak(folder):
@@ -76,7 +78,8 @@ INJECTION_START = 4e-6
 
 
 def inject(folder):
-    bench = shaper_peak(folder / "inject.raw")
+    # The bench pulse's search ends before the internal injection, which may be the larger.
+    bench = shaper_peak(folder / "inject.raw", stop=INJECTION_START - 0.01e-6)
     internal = shaper_peak(folder / "inject.raw", INJECTION_START)
     return {"error_pct": abs(internal.amplitude / bench.amplitude - 1) * 100}
 
@@ -95,6 +98,14 @@ def sample(time, value, at):
     return float(np.interp(at, time, value))
 
 
+def baseline(time, value, event, window=(1.0e-6, 0.1e-6)):
+    """Mean of value over the window before an event, given as times before it."""
+    inside = (time >= event - window[0]) & (time <= event - window[1])
+    if not np.any(inside):
+        raise SystemExit(f"no samples in the baseline window before {event:.3g} s")
+    return float(np.mean(value[inside]))
+
+
 EVENT = 10e-6
 EXTERNAL_RESET = 4.3e-6
 POWER_WINDOW = (6e-6, 9.5e-6)
@@ -102,11 +113,13 @@ POWER_WINDOW = (6e-6, 9.5e-6)
 
 def channel(folder):
     plot = read_raw(folder / "channel.raw")[-1]
-    time, held = plot["time"], plot["v(held)"]
+    time, held, shaper = plot["time"], plot["v(held)"], plot["v(shaper_out)"]
     logic = float(np.median(plot["v(vdd_logic)"]))
 
     # NORMAL-MODE EVENT
-    normal = sample(time, held, EVENT + 1.5e-6) - sample(time, held, EVENT - 0.1e-6)
+    # A peak detector's reading is held against the baseline, never against its own level
+    # before the event, which the peak overwrites.
+    normal = sample(time, held, EVENT + 1.5e-6) - baseline(time, shaper, EVENT)
 
     # TEST-MODE SEQUENCE
     fire = crossing(time, plot["v(xchan.inj_fire)"], logic / 2, after=EVENT)
@@ -115,7 +128,7 @@ def channel(folder):
     ready = crossing(time, plot["v(ready)"], logic / 2, after=fire)
     if ready is None:
         raise SystemExit("ready never rose after the injection")
-    test = sample(time, held, ready + 0.5e-6) - sample(time, held, fire - 0.2e-6)
+    test = sample(time, held, ready + 0.5e-6) - baseline(time, shaper, fire)
 
     # EXTERNAL RESET
     reset = crossing(time, plot["v(xchan.pd_reset)"], logic / 2, after=EXTERNAL_RESET - 0.1e-6)

@@ -14,13 +14,14 @@ class Peak:
     polarity: int
 
 
-def find_peak(time, value, baseline, start, polarity="auto"):
+def find_peak(time, value, baseline, start, polarity="auto", stop=None):
     """Find the peak of a sampled pulse on a possibly non-uniform time grid.
 
     baseline is a (t_begin, t_end) window before the pulse. Its sample mean is
-    removed. The extreme is searched from start onward and refined with a
-    parabola through the sample and its two neighbours. polarity is "positive",
-    "negative" or "auto" (the larger excursion from the baseline).
+    removed. The extreme is searched from start up to stop (the end of the
+    record if None) and refined with a parabola through the sample and its two
+    neighbours. polarity is "positive", "negative" or "auto" (the larger
+    excursion from the baseline).
     """
     time, value = finite_arrays(time, value, names=["time", "value"])
     start = finite_scalar(start, "start")
@@ -39,9 +40,15 @@ def find_peak(time, value, baseline, start, polarity="auto"):
     signal = value - level
 
     # POLARITY
-    after = np.flatnonzero(time >= start)
+    inside = time >= start
+    if stop is not None:
+        stop = finite_scalar(stop, "stop")
+        if stop <= start:
+            raise ValueError(f"search end {stop} is not after the pulse start {start}")
+        inside &= time < stop
+    after = np.flatnonzero(inside)
     if after.size < 3:
-        raise ValueError(f"fewer than three samples after the pulse start {start}")
+        raise ValueError(f"fewer than three samples between the pulse start {start} and the search end")
     if polarity == "auto":
         sign = 1 if signal[after].max() >= -signal[after].min() else -1
     elif polarity in ("positive", "negative"):
@@ -52,7 +59,7 @@ def find_peak(time, value, baseline, start, polarity="auto"):
     # PARABOLA REFINEMENT
     index = after[np.argmax(sign * signal[after])]
     peak_time, peak_value = time[index], signal[index]
-    if after[0] < index < time.size - 1:
+    if after[0] < index < after[-1]:
         offsets = time[index - 1:index + 2] - time[index]
         a, b, c = np.polyfit(offsets, signal[index - 1:index + 2], 2)
         if sign * a < 0:

@@ -6,18 +6,23 @@ SEQUENCER_PORTS   := clk,rst_n,test,start,pd_reset_ext,pd_reset,pd_hold,inj_fire
 
 .PHONY: sequencer test-rtl
 
-sequencer: $(SEQUENCER_BUILD)/tm_sequencer.spice
+sequencer: $(SEQUENCER_BUILD)/tm_sequencer.spice $(SEQUENCER_BUILD)/sg13g2_stdcell.spice
 
 test-rtl:
 	tests/rtl/run_tb.sh
 
-# Yosys scripts cannot expand $(PDK_ROOT), so the Liberty file is linked
-# into the build directory under its own name.
+# Neither Yosys scripts nor ngspice decks expand $(PDK_ROOT), so the Liberty
+# file and the cells' SPICE are linked into the build directory.
 $(SEQUENCER_BUILD)/sg13g2_stdcell_typ_1p20V_25C.lib:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(SEQUENCER_LIBERTY)" || { echo "missing $(SEQUENCER_LIBERTY)" >&2; exit 1; }
 	mkdir -p $(@D)
 	ln -sf $(SEQUENCER_LIBERTY) $@
+
+$(SEQUENCER_BUILD)/sg13g2_stdcell.spice:
+	@test -f "$(SEQUENCER_CELLS)" || { echo "missing $(SEQUENCER_CELLS)" >&2; exit 1; }
+	mkdir -p $(@D)
+	ln -sf $(SEQUENCER_CELLS) $@
 
 $(SEQUENCER_BUILD)/tm_sequencer.json: rtl/tm_sequencer.sv scripts/synth_sequencer.ys $(SEQUENCER_BUILD)/sg13g2_stdcell_typ_1p20V_25C.lib
 	yosys -q -l $(SEQUENCER_BUILD)/synth.log -s scripts/synth_sequencer.ys

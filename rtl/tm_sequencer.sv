@@ -169,7 +169,9 @@ module tm_sequencer (
             if (state == IDLE || state == RESET)
                 normal_enable <= ~test_sync;
 
-            reset_drive <= (state_next == RESET);
+            // The detector stays in reset through TRACK but for its last clock, so it
+            // tracks the settled baseline for one clock before FIRE and never the idle drift.
+            reset_drive <= (state_next == RESET) || (state_next == TRACK && count_next != 6'd0);
             inj_fire    <= (state_next == FIRE) || (state_next == WAIT) || (state_next == HOLD);
             pd_hold     <= (state_next == HOLD) || (state_next == READY) || (state_next == DONE);
             ready       <= (state_next == READY);

@@ -4,6 +4,7 @@ set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build="$root/build/sequencer/tb"
 log="$build/tb_tm_sequencer.log"
+misses="$root/tests/rtl/listed_misses.txt"
 
 for tool in iverilog vvp; do
     if ! command -v "$tool" >/dev/null; then
@@ -11,24 +12,38 @@ for tool in iverilog vvp; do
         exit 2
     fi
 done
+[ -f "$misses" ] || { echo "run_tb: missing $misses" >&2; exit 2; }
 
 mkdir -p "$build"
 iverilog -g2012 -Wall -Wno-timescale -s tb_tm_sequencer -o "$build/tb_tm_sequencer.vvp" \
     "$root/rtl/tm_sequencer.sv" "$root/tests/rtl/tb_tm_sequencer.sv" || exit 1
 
-# Run, then check the exit status and that the count was printed. A run that
-# crashes or prints no count fails; failed cases stay in as listed misses.
+# RUN
+# A crash, a hang or a missing count fails.
 (cd "$build" && vvp -n tb_tm_sequencer.vvp) | tee "$log"
 status=${PIPESTATUS[0]}
-
 count=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
-if [ -z "$count" ]; then
-    echo "run_tb: no failure count in $log" >&2
+if [ "$status" -ne 0 ] || [ -z "$count" ]; then
+    echo "run_tb: the testbench crashed or printed no failure count ($log)" >&2
     exit 1
 fi
-if [ "$status" -ne 0 ]; then
+
+# LISTED MISSES
+# A failed case named in listed_misses.txt is printed and does not fail the run.
+# Any other failed case does.
+unlisted=0
+while IFS= read -r case; do
+    if grep -qxF -- "$case" <(grep -v '^#' "$misses"); then
+        echo "run_tb: listed miss: $case"
+    else
+        echo "run_tb: unlisted failure: $case"
+        unlisted=$((unlisted + 1))
+    fi
+done < <(sed -n 's/^FAIL: \(.*\) (at [^)]*)$/\1/p' "$log")
+
+found=$(grep -c '^FAIL: ' "$log")
+if [ "$found" -ne "$count" ]; then
+    echo "run_tb: $found FAIL lines against a count of $count" >&2
     exit 1
 fi
-if [ "$count" -ne 0 ]; then
-    echo "run_tb: $count listed misses, each printed above"
-fi
+[ "$unlisted" -eq 0 ]

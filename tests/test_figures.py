@@ -1,0 +1,84 @@
+"""Known answers of the bench figures, on the synthetic raw files of tests/cases/figures."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from easel import post
+from easel.pulse import find_peak
+
+CASES = Path(__file__).resolve().parent / "cases" / "figures"
+
+
+def test_gain_and_peaking_time():
+    figures = post.gain(CASES / "gain")
+    assert figures["gain_mv_fc"] == pytest.approx(10.0, abs=0.02)
+    assert figures["peak_ns"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_noise_total_and_sources():
+    figures = post.noise(CASES / "noise")
+    assert figures["enc_e"] == pytest.approx(3000, abs=1)
+    assert figures["enc_booster_e"] == pytest.approx(2000, abs=1)
+    assert figures["enc_mirror_e"] == pytest.approx(1000, abs=1)
+    assert figures["enc_shot_e"] == pytest.approx(300, abs=1)
+
+
+def test_noise_fails_without_the_shot_source():
+    with pytest.raises(SystemExit, match="onoise_rshot"):
+        post.noise(CASES / "noise_silent")
+
+
+def test_leakage_baseline_and_gain_change():
+    figures = post.leak(CASES / "leak")
+    assert figures["baseline_shift_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["gain_change_pct"] == pytest.approx(10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["inject_over", "inject_under"])
+def test_injection_error_both_ways(case):
+    assert post.inject(CASES / case)["error_pct"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_channel_reads_held_against_the_baseline():
+    figures = post.channel(CASES / "channel")
+    assert figures["held_mv_fc"] == pytest.approx(9.6875, abs=0.01)
+    assert figures["test_error_pct"] == pytest.approx(20.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(1.662, abs=0.001)
+    assert figures["ready_release_us"] == pytest.approx(2.0, abs=0.002)
+    assert figures["reset_delay_ns"] == pytest.approx(12.0, abs=0.2)
+
+
+def test_startup_settling_and_end_gain():
+    figures = post.startup(CASES / "startup")
+    assert figures["settle_us"] == pytest.approx(100.0, abs=1.5)
+    assert figures["final_offset_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["end_gain_mv_fc"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_startup_fails_at_a_rail():
+    with pytest.raises(SystemExit, match="no working state"):
+        post.startup(CASES / "startup_rail")
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.gain(tmp_path)
+
+
+def test_peak_search_ignores_what_comes_before_start():
+    time = np.linspace(0, 2e-6, 2001)
+    value = np.where(np.abs(time - 0.95e-6) < 5e-9, 1.0, 0.0) + 0.2 * np.exp(-((time - 1.2e-6) / 50e-9) ** 2)
+    peak = find_peak(time, value, (0.2e-6, 0.9e-6), 1e-6, "positive")
+    assert peak.amplitude == pytest.approx(0.2, abs=1e-3)
+    assert peak.delay == pytest.approx(0.2e-6, abs=2e-9)
+
+
+def test_peak_search_stops_at_its_end():
+    time = np.linspace(0, 2e-6, 2001)
+    value = 0.2 * np.exp(-((time - 1.2e-6) / 50e-9) ** 2) + 0.5 * np.exp(-((time - 1.7e-6) / 50e-9) ** 2)
+    peak = find_peak(time, value, (0.2e-6, 0.9e-6), 1e-6, "positive", stop=1.5e-6)
+    assert peak.amplitude == pytest.approx(0.2, abs=1e-3)
+    with pytest.raises(ValueError):
+        find_peak(time, value, (0.2e-6, 0.9e-6), 1e-6, "positive", stop=1e-6)
