@@ -174,7 +174,21 @@ def startup(folder):
             "end_gain_mv_fc": end_gain}
 
 
-BENCHES = {"gain": gain, "noise": noise, "leak": leak, "inject": inject, "channel": channel, "startup": startup}
+SUPPLY_STEP = 3e-6
+SUPPLY_STEP_MV = 1.0
+
+
+def supply(folder):
+    time, shaper = waveform(folder / "supply_step.raw", "v(shaper_out)")
+    pulse = find_peak(time, shaper, BASELINE, PULSE_START, "positive", SUPPLY_STEP - 0.5e-6)
+    step = find_peak(time, shaper, (SUPPLY_STEP - 0.5e-6, SUPPLY_STEP - 0.01e-6), SUPPLY_STEP, "auto")
+    per_fc = pulse.amplitude / CHARGE_FC
+    return {"step_response_mv": step.amplitude * 1e3, "gain_mv_fc": per_fc * 1e3,
+            "step_fc_per_mv": step.amplitude / per_fc / SUPPLY_STEP_MV}
+
+
+BENCHES = {"gain": gain, "noise": noise, "leak": leak, "inject": inject, "channel": channel, "startup": startup,
+           "supply": supply}
 
 
 def main(argv):

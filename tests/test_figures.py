@@ -41,6 +41,13 @@ def test_injection_error_both_ways(case):
     assert post.inject(CASES / case)["error_pct"] == pytest.approx(20.0, abs=0.05)
 
 
+def test_supply_step_as_charge():
+    figures = post.supply(CASES / "supply")
+    assert figures["gain_mv_fc"] == pytest.approx(10.0, abs=0.02)
+    assert figures["step_response_mv"] == pytest.approx(-300.0, abs=0.5)
+    assert figures["step_fc_per_mv"] == pytest.approx(-30.0, abs=0.05)
+
+
 def test_channel_reads_held_against_the_baseline():
     figures = post.channel(CASES / "channel")
     assert figures["held_mv_fc"] == pytest.approx(9.6875, abs=0.01)

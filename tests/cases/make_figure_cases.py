@@ -98,6 +98,12 @@ def inject():
     shaper_case(HERE / "inject_under" / "inject.raw", [(1e-6, 0.16), (4e-6, 0.128)], 4.6e-6)
 
 
+def supply():
+    # 160 mV for 16 fC at 1 us, then 300 mV down after the 1 mV supply step at 3 us,
+    # which is -30 fC per mV.
+    shaper_case(HERE / "supply" / "supply_step.raw", [(1e-6, 0.16), (3e-6, -0.3)], 4.6e-6)
+
+
 def step(time, at, low, high, edge=20e-9):
     return low + (high - low) * np.clip((time - at) / edge, 0, 1)
 
@@ -143,6 +149,7 @@ if __name__ == "__main__":
     noise()
     leak()
     inject()
+    supply()
     channel()
     startup("startup")
     startup("startup_rail", final=3.0)
