@@ -1,7 +1,7 @@
-* estimated wire loads, schematic only
+* estimated wire loads, schematic only; the drawn cells carry their own extracted wiring
 
 .subckt wire_loads in outp shaper_out held ctrl ifix vcn vbp_in ib_servo ib_shaper ib_pd vref
-+ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb g1 mirror_gate shaper_x hold_gate vss
++ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb g1 shaper_x hold_gate vss
 
 * SIGNAL PATH
 xc_in in vss cparasitic c=150f
@@ -11,7 +11,6 @@ xc_held held vss cparasitic c=40f
 
 * INNER NETS
 xc_g1 g1 vss cparasitic c=10f
-xc_mirror_gate mirror_gate vss cparasitic c=10f
 xc_shaper_x shaper_x vss cparasitic c=3f
 xc_hold_gate hold_gate vss cparasitic c=5f
 

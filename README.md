@@ -8,7 +8,7 @@ baseline at `vref` whatever the leakage. A charge injector and a small test-mode
 production tester check every die.
 
 ```
- detector ─► in ─[rgc_core: M1 common gate, MB booster, R_B]─► outp ─[shaper, K = 3]─► shaper_out ─[peak_detector]─► held
+ detector ─► in ─[rgc_core: M1 common gate, MB booster, R_B]─► outp ─[shaper, K ≈ 2.1]─► shaper_out ─[peak_detector]─► held
   50 pF      ▲                                 R_T 600k │  ▲                  │  5 pF                           2 pF + 5 pF
   100 nA     │                            div_mirror ◄──┘  └── servo_ota ◄────┘ (against vref)
              injector 160 fF ◄── level shifters ◄── tm_sequencer (1.2 V) ◄── clk rst_n test start pd_reset_ext
@@ -18,6 +18,29 @@ production tester check every die.
 The cells are xschem schematics in `cells/`, the channel above them is SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised with Yosys onto the kit's standard cells and run
 as transistors in the channel benches. `doc/` holds the design review and the design notes.
+
+## Pins and supplies
+
+| Pin | Direction | Domain | Use |
+|---|---|---|---|
+| `in` | input | analog | detector anode (50 pF, up to 500 nA leakage), injector output |
+| `shaper_out` | output | analog | shaped pulse on a baseline at `vref`, drives a 5 pF sampling load |
+| `held` | output | analog | peak-held voltage, read against the baseline, drives 5 pF |
+| `vref` | input | analog | 1.2 V baseline reference |
+| `ibias` | input | analog | 10 µA bias current sourced into the pin |
+| `vinj_lo`, `vinj_hi` | input | analog | injection levels, 100 mV apart for 16 fC (1.0 V and 1.1 V) |
+| `clk` | input | logic | 1 MHz sequencer clock |
+| `rst_n` | input | logic | asynchronous reset, active low |
+| `test`, `start` | input | logic | test mode and the tester's start of a sequence |
+| `pd_reset_ext` | input | logic | peak-detector reset in normal mode |
+| `ready` | output | logic | held value of a test-mode sequence is valid |
+| `vdd` | supply | analog | 3.0 to 3.6 V |
+| `vdd_logic` | supply | logic | 1.08 to 1.32 V |
+| `vss` | supply | | ground |
+
+The analog inputs (`vref`, `vinj_lo`, `vinj_hi`, `ibias`) must come up with `vdd` or after it,
+never before, because they would forward-bias the injector's PMOS junctions. The temperature
+range is −40 to 85 °C.
 
 ## Results
 
@@ -67,7 +90,15 @@ parts not met or not built yet, which CI prints.
 
 ## Commands
 
-Run the whole channel at typical and print its figures:
+Build the netlists and the sequencer and run the unit tests and the sequencer testbench (about
+12 seconds after the first build):
+
+```
+make test
+```
+
+Run the whole channel at typical and print its figures (one 80 µs transient with the sequencer as
+transistors, about 20 minutes on one core):
 
 ```
 make typical

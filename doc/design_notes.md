@@ -101,6 +101,45 @@ mirror removed it. A tail switch on `hold_b` kicked `held` by 0.7 mV (1.4 mV at 
 through the pair's gate-source capacitance, so it was removed and the hold pulls only the
 charger gate to `vdd`. The `hold` port is therefore unused inside the cell.
 
+## In source short of saturation at ss, -40 C
+
+An operating point of the front end at ss_m40C_3v0 (schematic, `signoff sim` of a probe deck on
+2026-12-23) gave the `in` source MS (4 um / 2 um) a V_SD of 0.41 V against a V_DSAT of 0.36 V.
+The degeneration takes 0.4 V and `in` sits one V_SG of the booster below `vdd`, so the margin
+could only come from MS's own overdrive. MS and its replica MPR in the bias block are now
+16 um / 2 um in two fingers, which gives a V_DSAT of 0.20 V and a margin of 0.20 V at the same
+corner.
+
+The first try widened MPR and MS alone. MPF (the mirror's fixed input current) and MPC (the
+cascode bias) take their gate from the same replica diode, so they fell to about a quarter of
+their current. The servo then ran out of trim: the leakage bench read a baseline shift of
+822 mV at tt and the servo loop bench stopped with |T| below 1 at 0.1 Hz. MPF and MPC were
+widened by the same factor, which restored 0.30 mV and 82 degrees at tt.
+
+## Shaper gain at the bottom of its window
+
+The gain read 9.40 mV/fC at ff_85C_3v6 and 10.50 at sf_m40C_3v6, 18 % above the lower limit at
+its worst corner. The divider RF1/RF2 was equal, so K was 2, not the 3 that the schematic's
+comments gave. RF1 is now 84 um (K about 2.1) and R2 44 um, which pulls the peak back to 98 ns
+at tt. `signoff sim` of the gain bench on 2026-12-23 (schematic) read 11.47, 12.08, 10.77 and
+12.17 mV/fC at tt, ss, ff and sf, 35 % above the lower limit and 32 % below the upper one.
+
+## Response to a step on vdd
+
+A 1 mV, 2 ns step on `vdd` moves the shaper output by -480 mV at tt, which is -48 fC per mV of
+equivalent input charge (bench `supply`, `signoff sim` on 2026-12-23, schematic). The booster
+holds its V_SG, so `in` follows `vdd` and the 50 pF of the detector passes C dV, 50 fC per mV,
+through M1 into the shaper. The specification sets no limit. A reference for the input stage
+other than `vdd` would change the architecture, which needs its own review, so the figure is
+printed as a goal with no bound and goes in the datasheet.
+
+## Detector shot noise was silent
+
+The noise bench's shot-noise resistor had `temper` in its value, and ngspice gives such a
+resistor no noise, so about 280 e- of the detector's 2qI was missing. The value is now fixed at
+27 C and the resistor is held at 27 C with its own `temp`, so its 4kT/R equals 2qI at every
+corner. The bench prints it as `enc_shot_e` (275 e- at tt) and fails if it is absent.
+
 ## Open points
 
 - The peak detector's margin falls below 45 degrees at charger currents under about 0.4 uA at
