@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists test signoff check typical clean
-all: netlists sequencer
+all: netlists sequencer layouts
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,6 +18,7 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # TESTS AND SIGN-OFF
 deps:
@@ -26,12 +27,26 @@ deps:
 test: deps all
 	python3 -m pytest -q tests
 
+# The configurations run side by side, because the whole-channel transients of
+# easel.toml leave cores free for the drawn blocks' checks. Each log is printed
+# whole when all have ended.
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff-logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: test signoff
 
 typical: deps all
+	@echo "make typical: one whole-channel transient at tt_27C_3v3 (the channel bench, 80 us with"
+	@echo "the sequencer as transistors); it takes about 20 minutes on one core and prints its figures at the end."
 	signoff sim signoff/easel.toml channel --corner tt_27C_3v3
 
 clean:

@@ -14,7 +14,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=4.00u l=4.00u m=1
 C {lab_pin.sym} 200 -30 0 0 {name=l100 sig_type=std_logic lab=out}
 C {lab_pin.sym} 200 30 0 0 {name=l101 sig_type=std_logic lab=in}
 T {Sallen-Key C1, small because outp carries about 150 fF of bodies} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R2 w=0.5u l=44.00u model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R2 w=0.5u l=60.00u model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l102 sig_type=std_logic lab=in}
 C {lab_pin.sym} 620 30 0 0 {name=l103 sig_type=std_logic lab=x}
 T {Sallen-Key R2, 100 ns peak at tt with C1, C2 and the outp bodies} 680 40 0 0 0.2 0.2 {}
@@ -22,10 +22,10 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C2 model=cap_cmim w=4.00u l=4.00u m=
 C {lab_pin.sym} 1040 -30 0 0 {name=l104 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1040 30 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {Sallen-Key C2, the pair gate adds about as much} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=RF1 w=1u l=84.00u model=rppd body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=RF1 w=1u l=80.00u model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1460 -30 0 0 {name=l106 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1460 30 0 0 {name=l107 sig_type=std_logic lab=fb}
-T {K = 1 + RF1/RF2, near 2.1, for 11 mV/fC at tt} 1520 40 0 0 0.2 0.2 {}
+T {K = 1 + RF1/RF2, about 2.05, for 11 mV/fC at tt} 1520 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 220 0 0 {name=RF2 w=1u l=77.11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 190 0 0 {name=l108 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 200 250 0 0 {name=l109 sig_type=std_logic lab=vref}

@@ -1,6 +1,7 @@
 """Figures of the channel benches, from the raw files that their decks write."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,14 +37,36 @@ def gain(folder):
 ELECTRON_FC = 1.602176634e-4
 
 # Noise sources reported on their own, by the start of their names in the raw file. Each must
-# be present, so a source that ngspice leaves silent fails the bench.
-NOISE_GROUPS = {"booster": "onoise_n.xfront.xrgc.xmb.", "mirror": "onoise_n.xfront.xmirror.",
-                "shot": "onoise_rshot"}
+# be present, so a source that ngspice leaves silent fails the bench. An extracted cell's devices
+# are renumbered, so the booster is found by its connections in the simulated netlist.
+NOISE_GROUPS = {"mirror": "onoise_n.xfront.xmirror.", "shot": "onoise_rshot"}
+BOOSTER = {"subckt": "rgc_core", "instance": "xfront.xrgc", "gate": "in", "model": "sg13_hv_pmos"}
 
 
 def device_totals(names):
     """The per-device sums among ngspice's noise vectors, leaving out their parts (NAME_flicker)."""
     return [name for name in names if "#" not in name and not any(name.startswith(other + "_") for other in names if other != name)]
+
+
+def gate_devices(netlist, subckt, gate, model):
+    """Instance names in a subcircuit of the MOS devices of a model whose gate is on a net."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    inside, found = False, []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == subckt
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) >= 5 and nodes[4].lower() == model and nodes[1].lower() == gate:
+                found.append(words[0].lower())
+    if not found:
+        raise SystemExit(f"no {model} with its gate on {gate} in subcircuit {subckt} of {netlist}")
+    return found
 
 
 def noise(folder):
@@ -53,10 +76,14 @@ def noise(folder):
     per_electron = peak.amplitude / CHARGE_FC * ELECTRON_FC
     freq = spectra["frequency"]
     figures = {"enc_e": enc(freq, spectra["onoise_spectrum"], per_electron)}
-    for group, prefix in NOISE_GROUPS.items():
-        names = device_totals([name for name in spectra.names if name.startswith(prefix)])
+
+    booster = gate_devices(folder / "cells.spice", BOOSTER["subckt"], BOOSTER["gate"], BOOSTER["model"])
+    groups = {"booster": [f"onoise_n.{BOOSTER['instance']}.{device}." for device in booster], **{
+        group: [prefix] for group, prefix in NOISE_GROUPS.items()}}
+    for group, prefixes in groups.items():
+        names = device_totals([name for name in spectra.names if name.startswith(tuple(prefixes))])
         if not names:
-            raise SystemExit(f"no noise source under {prefix} in the noise spectra")
+            raise SystemExit(f"no noise source under {', '.join(prefixes)} in the noise spectra")
         power = sum(spectra[name] ** 2 for name in names)
         figures[f"enc_{group}_e"] = enc(freq, power ** 0.5, per_electron)
     return figures

@@ -89,3 +89,10 @@ def test_peak_search_stops_at_its_end():
     assert peak.amplitude == pytest.approx(0.2, abs=1e-3)
     with pytest.raises(ValueError):
         find_peak(time, value, (0.2e-6, 0.9e-6), 1e-6, "positive", stop=1e-6)
+
+
+def test_booster_found_by_its_gate_and_missing_one_fails():
+    cells = CASES / "noise" / "cells.spice"
+    assert post.gate_devices(cells, "rgc_core", "in", "sg13_hv_pmos") == ["x0", "x3"]
+    with pytest.raises(SystemExit):
+        post.gate_devices(cells, "rgc_core", "vbp_in", "sg13_hv_pmos")

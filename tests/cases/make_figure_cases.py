@@ -61,6 +61,17 @@ def gain():
           {"v(shaper_out)": shaper, **spike(time)})
 
 
+CELLS = """* written by make_figure_cases.py
+.subckt rgc_core in outp vbp_in vdd vss
+x0 g1 in vdd vdd sg13_hv_pmos w=10u l=1u
+x1 outp g1 in in sg13_hv_pmos w=10u l=0.5u
+x2 vdd vss vss rppd w=2u l=72u
+x3 vdd in
++ g1 vdd sg13_hv_pmos w=10u l=1u
+.ends
+"""
+
+
 def noise():
     # Flat densities from 1 kHz to 1 GHz, set for ENC of 3000 e- in all and
     # 2000, 1000 and 300 e- for the booster, the mirror and the shot noise.
@@ -70,19 +81,25 @@ def noise():
 
     def flat(enc):
         return np.full(freq.size, enc * per_electron / band)
+    # Two booster fingers of 1414 e- each (2000 e- together) beside M1, as an extracted
+    # netlist numbers them.
     vectors = {"onoise_spectrum": flat(3000),
-               "onoise_n.xfront.xrgc.xmb.nsg13_hv_pmos": flat(2000),
-               "onoise_n.xfront.xrgc.xmb.nsg13_hv_pmos_flicker": flat(5000),
+               "onoise_n.xfront.xrgc.x0.nsg13_hv_pmos": flat(2000 / np.sqrt(2)),
+               "onoise_n.xfront.xrgc.x0.nsg13_hv_pmos_flicker": flat(5000),
+               "onoise_n.xfront.xrgc.x3.nsg13_hv_pmos": flat(2000 / np.sqrt(2)),
+               "onoise_n.xfront.xrgc.x1.nsg13_hv_pmos": flat(700),
                "onoise_n.xfront.xmirror.xmo.nsg13_hv_nmos": flat(1000),
                "onoise_rshot": flat(300),
                "onoise_n.xfront.xshaper.xr2.nr": flat(100)}
     write(HERE / "noise" / "noise_spectra.raw", "Noise Spectral Density Curves", ("frequency", freq), vectors)
+    (HERE / "noise" / "cells.spice").write_text(CELLS)
     shaper_case(HERE / "noise" / "noise_pulse.raw", [(1e-6, 0.16)], 1.6e-6)
 
     # The same spectra without the shot-noise source
     del vectors["onoise_rshot"]
     write(HERE / "noise_silent" / "noise_spectra.raw", "Noise Spectral Density Curves", ("frequency", freq),
           vectors)
+    (HERE / "noise_silent" / "cells.spice").write_text(CELLS)
     shaper_case(HERE / "noise_silent" / "noise_pulse.raw", [(1e-6, 0.16)], 1.6e-6)
 
 

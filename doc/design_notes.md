@@ -120,9 +120,12 @@ widened by the same factor, which restored 0.30 mV and 82 degrees at tt.
 
 The gain read 9.40 mV/fC at ff_85C_3v6 and 10.50 at sf_m40C_3v6, 18 % above the lower limit at
 its worst corner. The divider RF1/RF2 was equal, so K was 2, not the 3 that the schematic's
-comments gave. RF1 is now 84 um (K about 2.1) and R2 44 um, which pulls the peak back to 98 ns
-at tt. `signoff sim` of the gain bench on 2026-12-23 (schematic) read 11.47, 12.08, 10.77 and
-12.17 mV/fC at tt, ss, ff and sf, 35 % above the lower limit and 32 % below the upper one.
+comments gave. With the drawn input core the gain rose by about 7 % and the peak moved 3 ns
+earlier, because the extracted `outp` carries less capacitance than the estimate. We set RF1 to
+80 um (K about 2.05) and R2 to 60 um with the extracted rgc_core and div_mirror in place.
+`signoff sim` of the gain bench on 2026-12-23 (rgc_core and div_mirror extracted, the rest
+schematic) read 10.97, 11.47, 10.37 and 11.60 mV/fC at tt, ss, ff and sf, 30 % above the lower
+limit and 38 % below the upper one, with the peak at 100.2 ns at tt.
 
 ## Response to a step on vdd
 
