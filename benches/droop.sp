@@ -20,12 +20,10 @@ vrst rst_s 0 pwl(0 {vdd} 0.5u {vdd} {0.5u+1n} 0)
 rrst rst_s rst 200
 vrst_b rst_b_s 0 pwl(0 0 0.5u 0 {0.5u+1n} {vdd})
 rrst_b rst_b_s rst_b 200
-vhold hold_s 0 pwl(0 0 {thold} 0 {thold+1n} {vdd})
-rhold hold_s hold 200
 vhold_b hold_b_s 0 pwl(0 {vdd} {thold} {vdd} {thold+1n} 0)
 rhold_b hold_b_s hold_b 200
 
-xpd in held vref rst rst_b hold hold_b ib vdd 0 peak_detector
+xpd in held vref rst rst_b hold_b ib vdd 0 peak_detector
 cload_held held 0 5p
 
 .control

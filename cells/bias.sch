@@ -49,7 +49,7 @@ C {lab_pin.sym} 600 220 0 0 {name=l121 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 640 190 0 0 {name=l122 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 640 220 0 0 {name=l123 sig_type=std_logic lab=vdd}
 T {replica of MS in rgc_core, sets gp for MPF and MPC too} 680 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RSR w=1u l=37.67u model=rppd body=vdd spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RSR w=1u l=28.25u model=rppd body=vdd spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1040 190 0 0 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 250 0 0 {name=l125 sig_type=std_logic lab=sr}
 T {replica of RS} 1100 260 0 0 0.2 0.2 {}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 600 440 0 0 {name=l131 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 640 410 0 0 {name=l132 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 640 440 0 0 {name=l133 sig_type=std_logic lab=vdd}
 T {fixed mirror input, 8 uA} 680 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RSF w=1u l=47.35u model=rppd body=vdd spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RSF w=1u l=35.51u model=rppd body=vdd spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1040 410 0 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 470 0 0 {name=l135 sig_type=std_logic lab=sf}
 T {scaled degeneration for 8 uA} 1100 480 0 0 0.2 0.2 {}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1440 440 0 0 {name=l137 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1480 410 0 0 {name=l138 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 1480 440 0 0 {name=l139 sig_type=std_logic lab=vdd}
 T {cascode bias, 5 uA} 1520 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 660 0 0 {name=RSC w=1u l=76.37u model=rppd body=vdd spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 200 660 0 0 {name=RSC w=1u l=57.28u model=rppd body=vdd spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 200 630 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 690 0 0 {name=l141 sig_type=std_logic lab=sc}
 T {scaled degeneration for 5 uA} 260 700 0 0 0.2 0.2 {}

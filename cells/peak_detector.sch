@@ -9,39 +9,38 @@ C {opin.sym} -200 40 0 0 {name=p1 lab=held}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=vref}
 C {ipin.sym} -200 120 0 0 {name=p3 lab=rst}
 C {ipin.sym} -200 160 0 0 {name=p4 lab=rst_b}
-C {ipin.sym} -200 200 0 0 {name=p5 lab=hold}
 C {ipin.sym} -200 240 0 0 {name=p6 lab=hold_b}
 C {iopin.sym} -200 280 0 0 {name=p7 lab=ib}
 C {iopin.sym} -200 320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 360 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l100 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 180 0 0 0 {name=l101 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 220 -30 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l103 sig_type=std_logic lab=vdd}
-T {10 uA reference diode, long L for mirror matching} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 uA reference diode, W/L 8 so that M2 keeps 100 mV of margin at ss under the raised vc} 260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=M2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l104 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 600 0 0 0 {name=l105 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 640 -30 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 0 0 {name=l107 sig_type=std_logic lab=vdd}
 T {1:1 copy of ib feeds the cascode bias string} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1 w=0.5u l=26u model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l108 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1040 30 0 0 {name=l109 sig_type=std_logic lab=nb}
-T {111k, lifts vc 1.1 V above nb for the cascode gates} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {about 170k, lifts vc 1.5 to 1.8 V above nb so that M5 and M6 keep 120 mV of margin with in at 1.8 V at ff} 1100 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=M3 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 0 {name=l110 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1440 0 0 0 {name=l111 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1480 30 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {NMOS diode, W/L 1 at 10 uA} 1520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 220 0 0 {name=M4 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS diode, W/L 5 at 10 uA} 1520 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 220 0 0 {name=M4 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l114 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 220 0 0 {name=l115 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 220 250 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 220 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {W/L 4 of M3 gives the 40 uA tail} 260 260 0 0 0.2 0.2 {}
+T {4x M3 gives the 40 uA tail, W/L 20 keeps V_DSAT near 0.2 V for 100 mV of margin at ss with in at 1.2 V} 260 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 220 0 0 {name=M5 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 190 0 0 {name=l118 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 600 220 0 0 {name=l119 sig_type=std_logic lab=in}
@@ -66,34 +65,34 @@ C {lab_pin.sym} 180 440 0 0 {name=l131 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 220 470 0 0 {name=l132 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 220 440 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {matches M7} 260 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 440 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 440 0 0 {name=M9 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 470 0 0 {name=l134 sig_type=std_logic lab=dmd}
 C {lab_pin.sym} 600 440 0 0 {name=l135 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 640 410 0 0 {name=l136 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 440 0 0 {name=l137 sig_type=std_logic lab=vdd}
-T {mirror load, wider costs phase margin below 1 uA} 680 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 440 0 0 {name=M10 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror load, W/L 64 so that M10 pulls the charger gate within about 0.1 V of vdd when the pair is not switched fully; short L keeps its drain small on the gate node} 680 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 440 0 0 {name=M10 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 470 0 0 {name=l138 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 440 0 0 {name=l139 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 1060 410 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 440 0 0 {name=l141 sig_type=std_logic lab=vdd}
 T {matches M9} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 440 0 0 {name=R2 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 1460 440 0 0 {name=R2 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1460 410 0 0 {name=l142 sig_type=std_logic lab=dmd}
 C {lab_pin.sym} 1460 470 0 0 {name=l143 sig_type=std_logic lab=dm}
-T {34k, lifts M9 drain 0.7 V to the idle charger gate level} 1520 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 660 0 0 {name=M11 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 10k, gives M9 the source-drain voltage of M10 while charging, for the offset} 1520 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 660 0 0 {name=M11 l=1.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 690 0 0 {name=l144 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 660 0 0 {name=l145 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 220 630 0 0 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 660 0 0 {name=l147 sig_type=std_logic lab=vdd}
-T {diode turns OTA current into charger gate voltage} 260 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 660 0 0 {name=M12 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode turns OTA current into charger gate voltage, L 1.5u for less subthreshold leakage at small V_SG} 260 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 660 0 0 {name=M12 l=1.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 690 0 0 {name=l148 sig_type=std_logic lab=held}
 C {lab_pin.sym} 600 660 0 0 {name=l149 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 640 630 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 660 0 0 {name=l151 sig_type=std_logic lab=vdd}
-T {4x M11, 160 uA at full OTA swing, small for leakage} 680 700 0 0 0.2 0.2 {}
+T {4x M11, 160 uA at full OTA swing, long and small for leakage while idle} 680 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 660 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 0 {name=l152 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 660 0 0 {name=l153 sig_type=std_logic lab=hold_b}
@@ -112,7 +111,13 @@ C {lab_pin.sym} 180 880 0 0 {name=l161 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 220 910 0 0 {name=l162 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 220 880 0 0 {name=l163 sig_type=std_logic lab=vss}
 T {2.5k on, 7 pF settles in 0.1 us, leaks fA with Vgs -1.2 V} 260 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 880 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 880 0 0 {name=C1 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 850 0 0 {name=l164 sig_type=std_logic lab=held}
 C {lab_pin.sym} 620 910 0 0 {name=l165 sig_type=std_logic lab=vss}
-T {2 pF hold capacitor, beside the 5 pF load} 680 920 0 0 0.2 0.2 {}
+T {6 pF hold capacitor, beside the 5 pF load, for loop margin at small charger currents and less creep} 680 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 880 0 0 {name=M16 l=2u w=0.64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 910 0 0 {name=l166 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1020 880 0 0 {name=l167 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1060 850 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 880 0 0 {name=l169 sig_type=std_logic lab=vdd}
+T {0.4 uA pull-up, the OTA must exceed it before the charger conducts, so the charger stays off while held tracks a still baseline} 1100 920 0 0 0.2 0.2 {}

@@ -31,10 +31,10 @@ C {lab_pin.sym} 1440 0 0 0 {name=l111 sig_type=std_logic lab=vbp_in}
 C {lab_pin.sym} 1480 -30 0 0 {name=l112 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} 1480 0 0 0 {name=l113 sig_type=std_logic lab=vdd}
 T {in source, wide for 100 mV of saturation margin at ss, -40 C} 1520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 220 0 0 {name=RS w=1u l=37.67u model=rppd body=vdd spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 200 220 0 0 {name=RS w=1u l=28.25u model=rppd body=vdd spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 200 190 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 250 0 0 {name=l115 sig_type=std_logic lab=sdeg}
-T {0.4 V degeneration keeps its noise near 4kT/R} 260 260 0 0 0.2 0.2 {}
+T {0.3 V degeneration: noise near 4kT/R, leaves MS 100 mV at ff} 260 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 220 0 0 {name=RT w=0.5u l=96.62u model=rppd body=vss spiceprefix=X b=11 m=1}
 C {lab_pin.sym} 620 190 0 0 {name=l116 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 250 0 0 {name=l117 sig_type=std_logic lab=vss}

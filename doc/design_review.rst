@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a second reading
-of the plan and the specification. Every finding below was checked against the plan, the
-plan was changed where it held, and the table names the test or run in this project that
-covers it. Findings marked "not built yet" belong to parts that stand on
-``signoff/pending``.
+Findings R1 to R12 were raised against the plan and C1 to C4 against the plan and the first
+cut. They are kept as the plan records them; this repository's history starts with the first
+cut, so it cannot show when each was raised. Findings D1 to D11 were raised against the first
+cut (schematic with estimated wire loads), each with a case run on it at the corners or at
+crossed corners. The table names the fix and the test or run in this project that covers each
+finding. Findings marked "not built yet" belong to parts that stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +91,7 @@ covers it. Findings marked "not built yet" belong to parts that stand on
        safe. While charging, the charger's gm is a hundred times larger.
      - serious
      - The charger is a 4:1 mirror of a diode that the OTA drives, so the loop is an integrator
-       at ``held`` at every current. The bench draws 1, 20 and 65 uA from ``held``.
+       at ``held`` at every current. The bench draws 0.1 to 65 uA from ``held``.
      - row ``pd_pm`` (worst of the three currents)
    * - C2
      - ``ready`` stayed high for two clocks after a new ``start``, so the tester read the old
@@ -115,3 +116,75 @@ covers it. Findings marked "not built yet" belong to parts that stand on
        or IDLE.
      - sequencer testbench (500 ns reset between edges); row ``external_reset``, and the rows
        ``function`` and ``function_typical``, whose first event only that reset clears
+   * - D1
+     - At ff, 85 C the peak detector's charger still delivered 6 nA with ``held`` 30 mV above
+       ``in``, so ``held`` crept 45 mV over TRACK and events under about 4 fC read the creep.
+     - serious
+     - The load mirror pulls the charger gate to within 0.1 V of ``vdd``, a 0.4 uA pull-up
+       sets a current threshold for the charger, the charger is 1.5 um long and the hold
+       capacitor is 6 pF.
+     - row ``pd_drift`` (bench ``pd_drift``) at every corner; rows ``test_mode`` and
+       ``function``
+   * - D2
+     - The channel bench read ``held`` against its own level before each pulse, which turned the
+       creep into a 30.8 % test-mode error and 8.13 mV/fC at ff.
+     - serious
+     - ``held`` is read against the shaper baseline, averaged from 1 us to 0.1 us before the
+       event or the injection.
+     - ``tests/test_figures.py`` (a creeping ``held``); rows ``function`` and ``test_mode``
+   * - D3
+     - The sequencer let the detector track an idle baseline for all 50 us of TRACK.
+     - serious with D1
+     - ``pd_reset`` stays asserted through TRACK but for its last clock.
+     - sequencer testbench (49 clocks in reset, one tracking clock before FIRE); bench ``channel``
+   * - D4
+     - The injection figure took the internal pulse for the bench pulse when it was the larger,
+       reading 0 %.
+     - serious
+     - The bench pulse's search ends before the injection at 4 us.
+     - ``tests/test_figures.py`` (internal pulse 1.2 and 0.8 times the bench pulse); row
+       ``inject`` over 10 samples a corner
+   * - D5
+     - The figure functions had no known-answer tests, so a doubled gain or a halved ENC passed.
+     - serious
+     - Known-answer tests for gain, noise, leak, inject, channel, startup and supply on
+       synthetic raw files. A doubled gain, a doubled gain per electron, an inverted test-mode
+       error or leakage ratio, a doubled ramp, an unbounded injection search, a reading against
+       the pre-pulse level and a swapped ``ready`` edge each fail one.
+     - ``tests/test_figures.py``, ``tests/cases/make_figure_cases.py``
+   * - D6
+     - The shot-noise resistor had ``temper`` in its value and made no noise (about 270 e-).
+     - minor in size
+     - A fixed value held at 27 C with its own ``temp``, so 4kT/R equals 2qI at every corner;
+       ``post.noise`` fails when a named source is absent.
+     - bench ``noise`` prints ``enc_shot_e``; ``tests/test_figures.py`` (a raw file without it)
+   * - D7
+     - At ss, -40 C the ``in`` source had 46 mV of saturation margin and the peak detector's
+       tail was out of saturation.
+     - minor
+     - MS and its replicas widened to 16 um / 2 um, RS and its replicas at 0.3 V of
+       degeneration, the detector's tail at W/L 20 with its bias string reworked.
+     - row ``headroom`` (bench ``headroom``) at every corner
+   * - D8
+     - The peak-detector loop had 38 degrees at 0.2 uA of charger current at ss and sf.
+     - minor
+     - Compensated by the 6 pF hold capacitor; the margin holds from 0.1 to 65 uA.
+     - row ``pd_pm``, with 0.1, 0.2, 0.4, 1, 5, 20 and 65 uA drawn from ``held``
+   * - D9
+     - Both planted faults reran the 18 to 40 minute channel transient, half of CI.
+     - serious for CI
+     - The servo fault is aimed at row ``gain``, the sequencer fault at the sequencer testbench
+       as an own command that reports unlisted failures.
+     - CI time, in the README
+   * - D10
+     - The channel deck included the kit's cell SPICE by an absolute path.
+     - minor
+     - ``make sequencer`` links it into ``build/sequencer`` from ``PDK_ROOT``.
+     - benches ``channel`` and ``startup``
+   * - D11
+     - A 1 mV, 2 ns step on ``vdd`` gives about 480 mV at the shaper output (48 fC per mV),
+       because ``in`` sits one V_SG of the booster below ``vdd``.
+     - serious for a product, beyond the specification
+     - Measured and printed with no limit. Moving the input stage's reference off ``vdd`` would
+       change the architecture, which needs its own review, so it is not changed.
+     - bench ``supply`` (goal ``supply.step_fc_per_mv``), ``doc/design_notes.md``

@@ -63,8 +63,8 @@ LOOPS = {
               "cases": {"nominal": {}}, "sweep": "dec 20 0.1 100meg"},
     "pd": {"subckt": "peak_detector", "net": "gate", "model": "sg13_hv_pmos", "position": 1, "where": {0: "held"},
            "moved": "load",
-           "cases": {"load_1u": {"iheld": "1u", "reset_level": "0"}, "load_20u": {"iheld": "20u", "reset_level": "0"},
-                     "load_65u": {"iheld": "65u", "reset_level": "0"}},
+           "cases": {f"load_{current}": {"iheld": current, "reset_level": "0"}
+                     for current in ("100n", "200n", "400n", "1u", "5u", "20u", "65u")},
            "sweep": "dec 20 1k 10g"},
 }
 

@@ -100,7 +100,7 @@ via via1 $ms_x0 $ms_strap
 via via1 [expr {$ms_x0 + 2 * $ms_pitch}] $ms_strap
 
 # DEGENERATION RS, FOUR STRIPS IN A WELL AT VDD
-set rs [place $cell rgc_core_rs rppd {w 1 l 37.67 nx 4 bar 0 guard 1 n_guard 1} 10 -38]
+set rs [place $cell rgc_core_rs rppd {w 1 l 28.25 nx 4 bar 0 guard 1 n_guard 1} 10 -28.58]
 
 # BOOSTER LOAD RB
 set rb [place $cell rgc_core_rb rppd {w 2 l 72.25 nx 1 bar 0 guard 1} 24 -54]

@@ -7,7 +7,7 @@
 xrgc in outp vbp_in vdd vss rgc_core
 xmirror outp ctrl ifix vcn vss div_mirror
 xshaper outp shaper_out vref ib_shaper vdd vss shaper
-xpd shaper_out held vref pd_rst pd_rst_b pd_hold_h pd_hold_hb ib_pd vdd vss peak_detector
+xpd shaper_out held vref pd_rst pd_rst_b pd_hold_hb ib_pd vdd vss peak_detector
 
 * SERVO AND BIAS
 xservo shaper_out vref ctrl ib_servo vdd vss servo_ota

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and fix. Figures are from the
+Failures met while building the channel, each with its cause and fix. Figures are from the
 schematic at tt_27C_3v3 unless a note says otherwise.
 
 ## Shaper gain 7 mV/fC with a 145 ns peak
@@ -143,16 +143,49 @@ resistor no noise, so about 280 e- of the detector's 2qI was missing. The value 
 27 C and the resistor is held at 27 C with its own `temp`, so its 4kT/R equals 2qI at every
 corner. The bench prints it as `enc_shot_e` (275 e- at tt) and fails if it is absent.
 
+## Peak detector creep, headroom and small-current margin
+
+At ff, 85 C the charger kept delivering current while `held` tracked a still baseline: 6.2 nA
+with `held` 30 mV above `in`, so `held` rose 49 mV in 50 us (bench `pd_drift`, schematic). The
+pair is still far from switched at that difference, and the load mirror (W/L 4, V_DSAT about
+0.45 V) had to go into triode with about 0.2 V across it to carry the M7 side's current. The
+charger gate then sat about 0.2 V below `vdd`, and M11 and M12 conducted. We made M9 and M10
+32 um / 0.5 um, which leaves about 0.1 V across M10, made M11 and M12 1.5 um long against their
+subthreshold leakage, and added a 0.4 uA pull-up (M16) on the charger gate, which the OTA must
+exceed before the charger conducts. The hold capacitor grew from 2 to 6 pF. In `signoff sim`
+runs of 2026-12-23 (schematic) the drift is 0.05, 0.19, 3.1 and 0.26 mV at tt, ss, ff and sf,
+and droop at ff is 0.002 mV. The pull-up and the larger capacitor cost a pedestal: in a pulse
+deck outside sign-off a 150 mV pulse read 2.2 to 2.5 mV low and a 15 mV pulse 1.6 to 1.8 mV low.
+
+The wider mirror added capacitance on the charger gate and cost margin at small charger
+currents. The 6 pF hold capacitor lowers the crossover to 4 to 13 MHz, and the loop keeps
+47.7 degrees or more from 0.1 to 65 uA at all four corners (47.7 at sf, 400 nA; bench `pd`,
+schematic). The margin at sf is under the 20 % we aim for above 45 degrees. More hold
+capacitance would buy it back at the cost of the largest pulse's charging current, which is
+already about 100 uA of the charger's 160 uA.
+
+At ss, -40 C the tail had 0.30 V for a V_DSAT of 0.32 V. M3 and M4 are now W/L 5 and 20, R1 was
+lengthened to hold the cascode gate up at ff, and M1 and M2 were widened so that M2 keeps its
+margin under that gate. In a scratch deck of the detector alone every bias device kept 119 mV
+or more over `in` from 1.2 to 1.8 V. The exceptions are M10 and M16, which are in triode by
+design while the charger is off, and M7, which leaves saturation only while charging 65 uA at ss.
+The `hold` port drove nothing and was dropped from the cell. The hold pull-up M13 runs from
+`hold_b`.
+
+## In source margin at ff
+
+With the peak detector mended, bench `headroom` (schematic) showed the `in` source MS with only
+37 mV of margin at ff_85C_3v6, where the booster's V_SG is smallest and leaves MS the least
+V_SD. The degeneration RS went from 0.4 V to 0.3 V (RS and its replicas RSR, RSF and RSC
+scaled by 0.75, so every mirrored current stays), which gives 129 mV at ff and 212 mV at tt
+with the extracted rgc_core. ENC rose by about 60 e- at tt, to 3028 e- (bench `noise`,
+extracted input core).
+
 ## Open points
 
-- The peak detector's margin falls below 45 degrees at charger currents under about 0.4 uA at
-  ss and sf, -40 C (38 degrees at 0.2 uA). The judged currents (1, 20 and 65 uA) keep 53 degrees
-  or more.
-- At ff, 85 C `held` creeps upwards whenever the detector tracks with no pulse: in the channel
-  bench of the sign-off run on 2026-12-23 (schematic) it rose 22 mV in the 5 us between the
-  external reset and the normal event, and 45 mV in the 50 us of TRACK, about 6 nA into the
-  7 pF. Each reading starts from the raised level, so the normal event read 8.13 mV/fC against
-  a shaper peak of about 9.5, and the test-mode reading was 31 % low (row `test_mode`, at most
-  15 %, on `signoff/pending`). The source is not traced yet. The first suspect is the charger,
-  which mirrors 4:1 whatever residual current the OTA still sinks from the diode when it is
-  off.
+- The peak detector's margin is 47.7 degrees at sf, 400 nA of charger current, under the 20 %
+  we aim for above the 45 degree row (note above).
+- `pd_drift` at ff is 3.1 mV against its own limit of 3.5 mV, 12 % inside it.
+- The handshake row (`ready` low at most 3 us after `start` falls) reads 2.65 us. Two
+  synchroniser clocks and one state clock at 1 MHz set it, so it cannot gain 20 % without a
+  faster clock.
