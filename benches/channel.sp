@@ -2,8 +2,7 @@
 * The gate-level sequencer can stall ngspice at clock edges ("timestep too small"). Its netlist
 * carries 5 fF on every node inside its cells for that (mk/sequencer.mk), and this deck takes more
 * iterations a step, a 10 GOhm shunt on every node and steps of 2 ns at most (doc/design_notes.md).
-* reltol 1e-3 cuts the run by about a fifth and moved no figure at tt.
-.option itl4=100 rshunt=1e10 reltol=1e-3
+.option itl4=100 rshunt=1e10
 .param cdetector=50p ibias=10u ileak=100n charge=16f
 .include benches/bench_sources.inc
 .include spice/channel.spice

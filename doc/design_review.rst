@@ -187,4 +187,4 @@ finding. Findings marked "not built yet" belong to parts that stand on ``signoff
      - serious for a product, beyond the specification
      - Measured and printed with no limit. Moving the input stage's reference off ``vdd`` would
        change the architecture, which needs its own review, so it is not changed.
-     - bench ``supply`` (goal ``supply.step_fc_per_mv``), ``doc/design_notes.md``
+     - bench ``supply`` (``step_fc_per_mv``, printed at tt), ``doc/design_notes.md``

@@ -17,7 +17,9 @@ production tester check every die.
 
 The cells are xschem schematics in `cells/`, the channel above them is SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised with Yosys onto the kit's standard cells and run
-as transistors in the channel benches. `doc/` holds the design review and the design notes.
+as transistors in the channel benches. The input core (rgc_core) and the diverting mirror
+(div_mirror) are drawn in Magic Tcl in `layout/`. `doc/` holds the design review and the design
+notes.
 
 ## Pins and supplies
 
@@ -44,33 +46,47 @@ range is −40 to 85 °C.
 
 ## Results
 
-Figures from the schematic (the leaf cells' SPICE netlists with estimated wire loads; no
-layout is extracted yet), from one `signoff run signoff/easel.toml` on 2026-12-23 at the four
-corners of the specification (tt_27C_3v3, ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6). The table is
-signoff's `spec/table.md` from that run, copied unchanged; `make check` writes it again under
-`build/signoff/easel/spec/`. Rows that are missed or not measured stand on `signoff/pending`
-with their reasons: the test-mode error at ff_85C_3v6, and the model, tester, reset and flow
-rows, whose parts are not built yet.
+Figures from one `bash .ci/run` in a clean clone of commit 1fbe45e on 2026-12-23, at the four
+corners of the specification (tt_27C_3v3, ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6). In that run
+rgc_core and div_mirror were simulated as extracted from their layouts and every other block
+from its schematic netlist with estimated wire loads, so every row that uses the input core
+(ENC, gain, leakage, injection, loops, start-up and the whole channel) saw the extracted core.
+signoff prints "met on the schematic" for these rows because the other blocks are not drawn.
+The table is signoff's `spec/table.md` from that run, copied unchanged.
+
+| Corner | `held` per charge | Test-mode error | Handshake | External reset |
+|---|---|---|---|---|
+| tt_27C_3v3 | 10.86 mV/fC | 0.12 % | 2.65 us | 0.91 ns |
+| ss_m40C_3v0 | 11.34 mV/fC | 10.06 % | 2.65 us | 1.11 ns |
+| ff_85C_3v6 | 10.26 mV/fC | 9.85 % | 2.65 us | 0.78 ns |
+| sf_m40C_3v6 | SF_HELD | SF_TEST | SF_HAND | SF_RESET |
+
+In that run the channel deck used reltol 1e-3, and its transient stopped at sf_m40C_3v6
+("timestep too small" at 45.25 us, at a clock edge), so the rows of bench `channel` read "not
+measured" below. The deck went back to reltol 1e-4, with which the channel ran at every corner
+before. The figures above come from that run (tt, ss, ff) and, for sf_m40C_3v6, from a
+`signoff sim` of the channel bench alone with reltol 1e-4 on 2026-12-23 (SF_NOTE). Rows that
+are not built yet stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC, 50 pF and 100 nA detector, shaper output, from .noise with the input core extracted once drawn | at most 5000 | 3341.2 | e- | ff_85C_3v6 | 2622.5 | 3341.2 | met on the schematic |
-| ENC at typical after extraction (stretch) | at most 3500 | 3109.4 | e- | tt_27C_3v3 | 3109.4 | 3109.4 | met on the schematic (stretch) |
-| charge gain at the shaper peak, bench detector pulse, transistors | at least 8, at most 16 | 9.4223 | mV/fC | ff_85C_3v6 | 9.4223 | 10.534 | met on the schematic |
-| peaking time, from the start of the current pulse to the shaper maximum | at least 90, at most 110 | 102.75 | ns | tt_27C_3v3 | 102.75 | 102.75 | met on the schematic |
-| shaper baseline shift for a detector leakage step from 0 to 500 nA | at most 10 | 0.35978 | mV | ss_m40C_3v0 | 0.22489 | 0.35978 | met on the schematic |
-| charge gain change for the same leakage step | at most 5 | 0.24902 | % | ff_85C_3v6 | 0.067513 | 0.24902 | met on the schematic |
-| internal 16 fC injection against 16 fC from the bench source, at the shaper peak, with mismatch | at most 15 | 9.5582 | % | ff_85C_3v6 sample 3 | 0.34022 | 9.5582 | met on the schematic |
-| held peak droop from 200 mV over 2 us, schematic | at most 2 | 0.02 | mV | ff_85C_3v6 | 0.02 | 0.02 | met on the schematic |
-| baseline servo loop phase margin, shaper inside the loop | at least 60 | 82.1 | deg | sf_m40C_3v6 | 82.1 | 82.57 | met on the schematic |
-| regulated-cascode booster loop phase margin, worst of 20 pF and 50 pF at the input | at least 45 | 70.9 | deg | sf_m40C_3v6 | 70.9 | 79.43 | met on the schematic |
-| shaper amplifier loop phase margin in the Sallen-Key network, 5 pF load | at least 45 | 84.37 | deg | ff_85C_3v6 | 84.37 | 85.92 | met on the schematic |
-| peak detector loop phase margin while tracking, hold capacitor and 5 pF load | at least 45 | 52.42 | deg | sf_m40C_3v6 | 52.42 | 69.32 | met on the schematic |
-| from the supplies reaching their level to the shaper baseline staying within 5 mV of its final value | at most 200 | 125.4 | us | ss_m40C_3v0 | 80.84 | 125.4 | met on the schematic |
-| whole channel with its logic: held peak per charge for a 16 fC detector pulse, typical | at least 8, at most 16 | 9.7772 | mV/fC | tt_27C_3v3 | 9.7772 | 9.7772 | met on the schematic |
-| whole channel with its logic: held peak per charge for a 16 fC detector pulse | at least 8, at most 16 | 8.1261 | mV/fC | ff_85C_3v6 | 8.1261 | 10.44 | met on the schematic |
-| test mode run by the sequencer: held value at ready against the detector pulse's | at most 15 | 30.772 | % | ff_85C_3v6 | 1.0383 | 30.772 | missed on the schematic |
-| power on both supplies together, idle with the clock running | at most 3.5 | 1.8702 | mW | tt_27C_3v3 | 1.8702 | 1.8702 | met on the schematic |
+| ENC, 50 pF and 100 nA detector, shaper output, from .noise with the input core extracted once drawn | at most 5000 | 3246.4 | e- | ff_85C_3v6 | 2526.7 | 3246.4 | met on the schematic |
+| ENC at typical after extraction (stretch) | at most 3500 | 3027.9 | e- | tt_27C_3v3 | 3027.9 | 3027.9 | met on the schematic (stretch) |
+| charge gain at the shaper peak, bench detector pulse, transistors | at least 8, at most 16 | 10.37 | mV/fC | ff_85C_3v6 | 10.37 | 11.605 | met on the schematic |
+| peaking time, from the start of the current pulse to the shaper maximum | at least 90, at most 110 | 100.11 | ns | tt_27C_3v3 | 100.11 | 100.11 | met on the schematic |
+| shaper baseline shift for a detector leakage step from 0 to 500 nA | at most 10 | 0.39469 | mV | ss_m40C_3v0 | 0.26545 | 0.39469 | met on the schematic |
+| charge gain change for the same leakage step | at most 5 | 0.12313 | % | ff_85C_3v6 | 0.05152 | 0.12313 | met on the schematic |
+| internal 16 fC injection against 16 fC from the bench source, at the shaper peak, with mismatch | at most 15 | 10.498 | % | ss_m40C_3v0 sample 8 | 0.32769 | 10.498 | met on the schematic |
+| held peak droop from 200 mV over 2 us, schematic | at most 2 | 0.002 | mV | ff_85C_3v6 | 0.002 | 0.002 | met on the schematic |
+| baseline servo loop phase margin, shaper inside the loop | at least 60 | 81.76 | deg | sf_m40C_3v6 | 81.76 | 82.14 | met on the schematic |
+| regulated-cascode booster loop phase margin, worst of 20 pF and 50 pF at the input | at least 45 | 70.5 | deg | sf_m40C_3v6 | 70.5 | 78.77 | met on the schematic |
+| shaper amplifier loop phase margin in the Sallen-Key network, 5 pF load | at least 45 | 81.65 | deg | ff_85C_3v6 | 81.65 | 83.25 | met on the schematic |
+| peak detector loop phase margin while tracking, hold capacitor and 5 pF load | at least 45 | 47.68 | deg | sf_m40C_3v6 | 47.68 | 50.97 | met on the schematic |
+| from the supplies reaching their level to the shaper baseline staying within 5 mV of its final value | at most 200 | 138.34 | us | ss_m40C_3v0 | 102.19 | 138.34 | met on the schematic |
+| whole channel with its logic: held peak per charge for a 16 fC detector pulse, typical | at least 8, at most 16 | 10.859 | mV/fC | tt_27C_3v3 | 10.859 | 10.859 | met on the schematic |
+| whole channel with its logic: held peak per charge for a 16 fC detector pulse | at least 8, at most 16 |  | mV/fC |  |  |  | not measured |
+| test mode run by the sequencer: held value at ready against the detector pulse's | at most 15 |  | % |  |  |  | not measured |
+| power on both supplies together, idle with the clock running | at most 3.5 | 1.8769 | mW | tt_27C_3v3 | 1.8769 | 1.8769 | met on the schematic |
 | Verilog-A model charge gain against transistors | at most 5 |  | % |  |  |  | not measured |
 | peak-held INL from 10,000 to 200,000 electrons, on the model (stretch) | at most 1 |  | % |  |  |  | not measured (stretch) |
 | self-checking test-mode bench, sequencer in d_cosim around the model | at most 0 |  |  |  |  |  | not measured |
@@ -78,8 +94,16 @@ rows, whose parts are not built yet.
 | stock OpenROAD flow: router, antenna and DRC violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| ready low after start falls, four-phase handshake with the tester (two synchroniser clocks and one state clock) | at most 3 | 2.6508 | us | ss_m40C_3v0 | 2.6503 | 2.6508 | met on the schematic |
-| pd_reset_ext to pd_reset in normal mode, a 500 ns pulse between clock edges, through gating only | at most 50 | 1.1454 | ns | ss_m40C_3v0 | 0.79898 | 1.1454 | met on the schematic |
+| ready low after start falls, four-phase handshake with the tester (two synchroniser clocks and one state clock) | at most 3 |  | us |  |  |  | not measured |
+| pd_reset_ext to pd_reset in normal mode, a 500 ns pulse between clock edges, through gating only | at most 50 |  | ns |  |  |  | not measured |
+| held change over 50 us of tracking a still baseline, peak detector alone (12 % test-mode error at ff leaves 2.4 % of 150 mV) | at most 3.5 | 3.091 | mV | ff_85C_3v6 | 0.047 | 3.091 | met on the schematic |
+| least saturation margin of the in source and the peak detector's bias devices, front end at rest, from a transient | at least 100 | 106.32 | mV | ss_m40C_3v0 | 106.32 | 159.93 | met on the schematic |
+
+The drawn blocks have configurations of their own, `signoff/rgc_core.toml` and
+`signoff/div_mirror.toml`, which passed in the same run: DRC clean, LVS matched, and one row
+each on the extracted block (booster loop margin 70.5 deg worst at sf, mirror error 0.11 %
+worst at ss). Their layouts are drawn by `layout/rgc_core.tcl` and `layout/div_mirror.tcl`;
+`make layout-plots` writes `doc/rgc_core_layout.png` and `doc/div_mirror_layout.png`.
 
 ## Sign-off
 
@@ -112,7 +136,10 @@ make check
 ```
 
 Both install the Python packages they use (numpy, scipy, pytest). `bash .ci/run` also installs
-the Debian packages and then calls `make check`. On an 8-core machine `signoff run` took
-37 minutes in the run of 2026-12-23: 19 for the rows, where the four whole-channel transients
-(about 18 minutes each, side by side) are the longest, and 18 for the two planted faults, each
-a channel transient at typical. `make typical` runs one channel transient at typical.
+the Debian packages and then calls `make check`, which runs the three configurations side by
+side. The whole-channel transients (one a corner, about 20 to 30 minutes each on a loaded
+machine) are the critical path, so `signoff/easel.toml` lists them first. The three planted
+faults take under a minute: the servo's inputs swapped (row `gain`), the sequencer's reset
+polarity (the sequencer testbench) and a missing via in one mirror unit (LVS of div_mirror).
+The run of 2026-12-23 above took 35 minutes on 8 cores with the channel listed after the short
+benches, which started it 8 minutes late.

@@ -130,11 +130,13 @@ limit and 38 % below the upper one, with the peak at 100.2 ns at tt.
 ## Response to a step on vdd
 
 A 1 mV, 2 ns step on `vdd` moves the shaper output by -480 mV at tt, which is -48 fC per mV of
-equivalent input charge (bench `supply`, `signoff sim` on 2026-12-23, schematic). The booster
+equivalent input charge (bench `supply`, `signoff sim` on 2026-12-23, schematic before the input core was drawn). The booster
 holds its V_SG, so `in` follows `vdd` and the 50 pF of the detector passes C dV, 50 fC per mV,
 through M1 into the shaper. The specification sets no limit. A reference for the input stage
 other than `vdd` would change the architecture, which needs its own review, so the figure is
-printed as a goal with no bound and goes in the datasheet.
+only printed (`supply.step_fc_per_mv`, bench `supply` at tt) and goes in the datasheet. With
+the drawn input core it reads -47.9 fC per mV at tt (`signoff sim`, rgc_core and div_mirror
+extracted).
 
 ## Detector shot noise was silent
 
@@ -180,6 +182,26 @@ V_SD. The degeneration RS went from 0.4 V to 0.3 V (RS and its replicas RSR, RSF
 scaled by 0.75, so every mirrored current stays), which gives 129 mV at ff and 212 mV at tt
 with the extracted rgc_core. ENC rose by about 60 e- at tt, to 3028 e- (bench `noise`,
 extracted input core).
+
+## R_T as strips instead of the kit's serpentine
+
+The kit's Magic serpentine generator for rppd stopped with "Empty stack" (one `popbox` too
+many), and with that worked around Magic extracted the snake with both terminals on one net and
+a negative width. R_T is therefore drawn as 12 straight rppd strips joined at alternate ends in
+Metal2, with a dummy strip at each end, and LVS merges them in series (1159 um against the
+1172 um of the schematic's l with 11 bends, inside signoff's allowance for bends). The kit's MOS
+generator also needs gate contacts on both sides with a guard ring, otherwise the ring sits too
+close on the side without one (80 pSD.i violations in the first layout).
+
+## Channel transient at sf with a looser tolerance
+
+The channel bench takes 20 to 30 minutes a corner and sets the length of CI. With reltol 1e-3
+in the deck it ran about a fifth faster at tt (21 against 25 minutes side by side, schematic,
+`signoff sim` on 2026-12-23) with the same figures, but in the CI run of commit 1fbe45e it
+stopped at sf_m40C_3v6 at 45.25 us, at a rising clock edge, with "timestep too small". The deck
+is back at the global reltol of 1e-4. In the same run signoff started the channel only after
+the 40 injection samples and the other short benches, 8 minutes in, because it starts benches
+in the order of the configuration, so the channel and start-up benches are now listed first.
 
 ## Open points
 
