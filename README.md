@@ -59,13 +59,13 @@ The table is signoff's `spec/table.md` from that run, copied unchanged.
 | tt_27C_3v3 | 10.86 mV/fC | 0.12 % | 2.65 us | 0.91 ns |
 | ss_m40C_3v0 | 11.34 mV/fC | 10.06 % | 2.65 us | 1.11 ns |
 | ff_85C_3v6 | 10.26 mV/fC | 9.85 % | 2.65 us | 0.78 ns |
-| sf_m40C_3v6 | SF_HELD | SF_TEST | SF_HAND | SF_RESET |
+| sf_m40C_3v6 | 11.48 mV/fC | 0.11 % | 2.65 us | 1.07 ns |
 
 In that run the channel deck used reltol 1e-3, and its transient stopped at sf_m40C_3v6
 ("timestep too small" at 45.25 us, at a clock edge), so the rows of bench `channel` read "not
 measured" below. The deck went back to reltol 1e-4, with which the channel ran at every corner
 before. The figures above come from that run (tt, ss, ff) and, for sf_m40C_3v6, from a
-`signoff sim` of the channel bench alone with reltol 1e-4 on 2026-12-23 (SF_NOTE). Rows that
+`signoff sim` of the channel bench alone with reltol 1e-4 on 2026-12-23, which took 30 minutes alone; ss read the same there as in the CI run. Rows that
 are not built yet stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
