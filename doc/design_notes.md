@@ -205,6 +205,31 @@ In the CI run signoff started the channel only after
 the 40 injection samples and the other short benches, 8 minutes in, because it starts benches
 in the order of the configuration, so the channel and start-up benches are now listed first.
 
+## Crossed corners
+
+We ran the short benches once, outside CI, at the crossings that the specification's ranges
+allow beyond its four corners: fast and hot at low supply (ff_85C_3v0, fs_85C_3v0), and passives
+against transistors (ss_m40C_3v0 with bcs passives, ff_85C_3v6 with wcs passives). The runs were
+`signoff sim` on a temporary configuration that includes `signoff/easel.toml`, on 2026-12-23,
+with every block as schematic and before the peak-detector mend and the 0.3 V degeneration of
+the `in` source. Every row held there.
+
+| Bench | ff_85C_3v0 | fs_85C_3v0 | ss_m40C_3v0, bcs | ff_85C_3v6, wcs |
+|---|---|---|---|---|
+| gain (mV/fC), peak (ns) | 10.50, 100.3 | 10.71, 108.9 | 11.37, 89.3 | 11.45, 108.2 |
+| noise, ENC (e-) | 3605 | 3676 | 2947 | 3379 |
+| leak, baseline (mV), gain (%) | 0.25, 0.27 | 0.30, 0.19 | 0.27, 0.18 | 0.33, 0.28 |
+| inject, worst of 10 samples (%) | 9.55 | 0.70 | 9.57 | 10.66 |
+| servo margin (deg) | 82.2 | 82.3 | 82.1 | 81.9 |
+| rgc margin, worst of 20 and 50 pF (deg) | 80.7 | 80.2 | 76.6 | 75.2 |
+| shaper margin (deg) | 81.6 | 82.2 | 81.2 | 82.0 |
+| startup (us) | 95.1 | 119.7 | 88.6 | 143.8 |
+| supply step (fC per mV) | -47.5 | -47.4 | -45.4 | -48.0 |
+
+Not run at the crossings: the peak-detector benches (`droop`, `pd`, `pd_drift`), `headroom`,
+and the level shifter, whose only bench is the 30-minute channel transient. They wait for the
+next round of crossings, on the mended detector and the extracted input core.
+
 ## Open points
 
 - The peak detector's margin is 47.7 degrees at sf, 400 nA of charger current, under the 20 %
