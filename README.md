@@ -138,8 +138,9 @@ make check
 Both install the Python packages they use (numpy, scipy, pytest). `bash .ci/run` also installs
 the Debian packages and then calls `make check`, which runs the three configurations side by
 side. The whole-channel transients (one a corner, about 20 to 30 minutes each on a loaded
-machine) are the critical path, so `signoff/easel.toml` lists them first. The three planted
+machine) are the critical path. signoff starts them about 8 minutes in, after the benches of
+the rows before them, whatever the order of `signoff/easel.toml`, so CI takes about 35 minutes
+on 8 cores, over the 30 minutes it aims at. The three planted
 faults take under a minute: the servo's inputs swapped (row `gain`), the sequencer's reset
 polarity (the sequencer testbench) and a missing via in one mirror unit (LVS of div_mirror).
-The run of 2026-12-23 above took 35 minutes on 8 cores with the channel listed after the short
-benches, which started it 8 minutes late.
+The run of 2026-12-23 above took 35 minutes.

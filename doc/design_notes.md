@@ -201,9 +201,9 @@ in the deck it ran about a fifth faster at tt (21 against 25 minutes side by sid
 stopped at sf_m40C_3v6 at 45.25 us, at a rising clock edge, with "timestep too small". The deck
 is back at the global reltol of 1e-4, with which a `signoff sim` of the channel alone ran
 through at sf_m40C_3v6 (11.48 mV/fC, test-mode error 0.11 %) and ss_m40C_3v0 in 30 minutes.
-In the CI run signoff started the channel only after
-the 40 injection samples and the other short benches, 8 minutes in, because it starts benches
-in the order of the configuration, so the channel and start-up benches are now listed first.
+In the CI run signoff started the channel only after the 40 injection samples and the other
+short benches, 8 minutes in. Listing the channel bench first in `signoff/easel.toml` did not
+change that order, so CI takes about 35 minutes on 8 cores, over the 30 minutes it aims at.
 
 ## Crossed corners
 
