@@ -1,9 +1,10 @@
 * channel: whole channel with its sequencer, a normal-mode event and one test-mode sequence
 * The gate-level sequencer can stall ngspice at clock edges ("timestep too small"). Its netlist
 * carries 5 fF on every node inside its cells for that (mk/sequencer.mk), and this deck takes more
-* iterations a step, a 10 GOhm shunt on every node and steps of 6 ns at most; 8 ns stopped at sf.
-* trtol 20 lets the steps grow back sooner after each clock edge (doc/design_notes.md).
-.option itl4=100 rshunt=1e10 trtol=20
+* iterations a step and a 10 GOhm shunt on every node. trtol 20 lets the steps grow back sooner
+* after each clock edge. Steps of at most 15 ns ran at all four corners and read the held charge
+* 1.5 % above steps of 2 ns; KLU halves the time spent factoring (doc/design_notes.md).
+.option itl4=100 rshunt=1e10 trtol=20 klu
 .param cdetector=50p ibias=10u ileak=100n charge=16f
 .include benches/bench_sources.inc
 .include spice/channel.spice
@@ -36,7 +37,7 @@ xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_rese
 .control
 set num_threads=1
 save v(held) v(shaper_out) v(ready) v(start) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
-tran 6n 72.5u
+tran 15n 72.5u
 write channel.raw
 .endc
 .end

@@ -2,6 +2,8 @@
 * The gate-level sequencer can stall the ramp ("timestep too small"). Its netlist carries 5 fF on
 * every node inside its cells for that (mk/sequencer.mk), and this deck takes more iterations a
 * step and a 10 GOhm shunt on every node (doc/design_notes.md).
+* Steps of up to 1 us: the baseline settles with the servo's 10 us time constant, and the
+* ramp's corners and the pulse at 900 us are breakpoints where ngspice steps finely again.
 .option itl4=100 rshunt=1e10
 .param cdetector=50p ileak=100n charge=16f ramp=10u
 .include spice/channel.spice
@@ -45,7 +47,7 @@ xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_rese
 .control
 set num_threads=1
 save v(shaper_out) v(vdd)
-tran 100n 1m uic
+tran 100n 1m 0 1u uic
 write startup.raw
 .endc
 .end

@@ -280,6 +280,58 @@ takes 26 to 32 minutes on this machine, and the channel transient alone sets tha
 steps are in its operating point (about 50 s of gmin stepping) and in the sequencer's cells,
 whose device evaluations take 83 % of the transient.
 
+## CI time: start-up steps and channel steps
+
+The benches other than the channel take about as much CPU time in CI as the four channel
+transients, so they too set CI time on 8 cores. Each bench alone at tt (`signoff sim`, 2026-12-24, input core
+extracted) took these core-seconds: start-up 372, injection 203 over its 10 samples, peak-detector
+loop 105, model 75, supply step 78, tester 75, `tester_speed` 170, flow 160, leakage 38, headroom
+26, booster loop 26, noise 25, gain 23, shaper and servo loops 16 each, `droop`, `pd_drift` and
+`reset` under 4. The start-up bench was the largest after the channel, four times 372 s.
+
+**Start-up.** Its 1 ms run stepped at 100 ns at most. The baseline settles with the servo's time
+constant of about 10 us, and the ramp's corners and the pulse at 900 us are breakpoints, so the
+bench now allows steps of up to 1 us. Hand runs of the CI decks of commit b6b7732 with that one
+change:
+
+| Corner | settle (us), 1 us steps | settle (us), 100 ns steps | core-seconds |
+|---|---|---|---|
+| tt_27C_3v3 | 119.38 | 119.02 | 62 |
+| ss_m40C_3v0 | 138.49 | 138.34 | 85 |
+| ff_85C_3v6 | 102.87 | 102.19 | 63 |
+| sf_m40C_3v6 | 117.27 | 117.08 | 81 |
+
+The gain at the end of the run is the same to four digits at every corner.
+
+**Channel.** The same machine ran one channel transient in about 15 minutes of CPU time with
+little else running, and in about 19.5 minutes when eight ran at once, because the runs share its caches and memory.
+With 6 ns steps the four corners took 61,700 to 64,100 Newton iterations each. In 12 us probes at
+tt the iteration limit of 15, 30, 50 or 100 a step gave the same 7,448 iterations, so no step
+failed on that limit; the clock edges took about 240 iterations each, three quarters of the
+total with 15 ns steps. These are hand runs of copies of the CI decks of b6b7732, on 2026-12-24:
+
+| Variant | iterations (tt) | held (mV/fC): tt, ss, ff, sf | test-mode error: tt, ss, ff, sf |
+|---|---|---|---|
+| 6 ns steps (the bench until now) | 61,662 | 10.917, 11.402, 10.300, 11.543 | 0.19, 10.11, 9.60, 0.20 % |
+| 6 ns steps, KLU | 61,627 | 10.917, 11.402, 10.300, 11.543 | 0.19, 10.11, 9.60, 0.20 % |
+| 15 ns steps | 47,945 | 11.020, 11.513, 10.404, 11.705 | 0.13, 10.12, 9.56, 0.29 % |
+| 15 ns steps, KLU | 47,858 | 11.020, 11.513, 10.404, 11.705 | 0.13, 10.12, 9.56, 0.29 % |
+
+KLU changed no figure and halved the factoring time (105 to 115 s down to 42 to 53 s at 6 ns).
+With 15 ns steps and KLU the four corners took 13.0 to 14.0 minutes, four at once. The bench now
+runs that way. The held charge reads 1.5 % above the 2 ns steps of the first bench (10.855 mV/fC
+at tt), well inside the 8 to 16 mV/fC of the rows.
+
+Not taken:
+- reltol 1e-3 in the deck again stopped with "timestep too small", at ff_85C_3v6, 17.75 us, at a
+  falling clock edge.
+- In the 12 us probes, 30 ns steps, trtol 40 and the trapezoidal rule saved 9 %, 9 % and 16 % of
+  the iterations. Each would loosen the pulse's integration further. The trapezoidal rule was
+  not run at the cold corners, where the bench first needed gear.
+- The operating point takes 2,499 iterations of dynamic gmin stepping, about 49 s, and 37 s with
+  KLU. 1000 iterations before stepping (itl1) or none (noopiter) still needed the gmin stepping,
+  and the fixed 20-step gmin ladder and source stepping both failed.
+
 ## Crossed corners
 
 We ran the short benches once, outside CI, at the crossings that the specification's ranges
