@@ -30,8 +30,9 @@ test: deps all
 # whole-channel transients of easel.toml are the critical path, and signoff starts
 # runs in the order of the rows, which puts them after about 75 shorter runs. With
 # as many workers as easel.toml has runs (about 100), every run starts at once and
-# the channel transients share the cores from the start. Each log is printed whole
-# when all have ended.
+# the channel transients share the cores from the start; easel.toml runs its command
+# benches at a lower priority than its decks. Each log is printed whole when all
+# have ended.
 SIGNOFF_WORKERS := 100
 
 signoff: all

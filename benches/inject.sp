@@ -5,8 +5,9 @@
 .include spice/wire_loads.spice
 
 * STIMULUS
-ipulse 0 in pwl(0 0 1u 0 {1u+2n} {charge/5n} {1u+10n} 0)
-vfire fire_s 0 pwl(0 0 2u 0 {2u+1n} {vdd_logic})
+* The run starts from its operating point, so the bench pulse needs no settling time before it.
+ipulse 0 in pwl(0 0 0.3u 0 {0.3u+2n} {charge/5n} {0.3u+10n} 0)
+vfire fire_s 0 pwl(0 0 1.3u 0 {1.3u+1n} {vdd_logic})
 rfire fire_s inj_fire 50
 * The held node has no DC path of its own, so the peak detector stays in reset.
 vlogic_low logic_low 0 0
@@ -19,7 +20,7 @@ xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in inj_fire 
 
 .control
 set num_threads=1
-tran 1n 2.3u
+tran 1n 1.6u
 write inject.raw v(shaper_out)
 .endc
 .end

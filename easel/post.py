@@ -101,12 +101,14 @@ def leak(folder):
             "gain_change_pct": abs(after.amplitude / before.amplitude - 1) * 100}
 
 
-INJECTION_START = 2e-6
+# The injection bench starts its pulse earlier than the others, and fires 1 us after it.
+INJECT_PULSE_START = 0.3e-6
+INJECTION_START = 1.3e-6
 
 
 def inject(folder):
     # The bench pulse's search ends before the internal injection, which may be the larger.
-    bench = shaper_peak(folder / "inject.raw", stop=INJECTION_START - 0.01e-6)
+    bench = shaper_peak(folder / "inject.raw", INJECT_PULSE_START, stop=INJECTION_START - 0.01e-6)
     internal = shaper_peak(folder / "inject.raw", INJECTION_START)
     return {"error_pct": abs(internal.amplitude / bench.amplitude - 1) * 100}
 

@@ -114,8 +114,8 @@ def leak():
 def inject():
     # Internal injection 1.2 and 0.8 times the bench pulse, both 20 %. The bench pulse ends
     # 450 ns after its start, as the shaper's does, so the injection's baseline is flat.
-    shaper_case(HERE / "inject_over" / "inject.raw", [(1e-6, 0.16), (2e-6, 0.192)], 2.3e-6, length=0.45e-6)
-    shaper_case(HERE / "inject_under" / "inject.raw", [(1e-6, 0.16), (2e-6, 0.128)], 2.3e-6, length=0.45e-6)
+    shaper_case(HERE / "inject_over" / "inject.raw", [(0.3e-6, 0.16), (1.3e-6, 0.192)], 1.6e-6, length=0.45e-6)
+    shaper_case(HERE / "inject_under" / "inject.raw", [(0.3e-6, 0.16), (1.3e-6, 0.128)], 1.6e-6, length=0.45e-6)
 
 
 def supply():

@@ -322,6 +322,20 @@ With 15 ns steps and KLU the four corners took 13.0 to 14.0 minutes, four at onc
 runs that way. The held charge reads 1.5 % above the 2 ns steps of the first bench (10.855 mV/fC
 at tt), well inside the 8 to 16 mV/fC of the rows.
 
+**Injection.** The bench pulse now comes at 0.3 us instead of 1 us and the injection at 1.3 us,
+because the run starts from its operating point and the first microsecond held nothing. The run
+is 1.6 us, 1,663 time points instead of 2,363, and the ten samples read the same to five digits
+(`signoff sim` of bench `inject` on 2026-12-24: 0.30214 to 0.55346 % at tt, 10.234 to 10.511 %
+at ss_m40C_3v0).
+
+**Priority.** In the CI run of commit e15b517 (clean clone, empty HOME, 8 cores) all three
+configurations passed in 24.5 minutes, with 8,300 core-seconds of user time (`/usr/bin/time`
+around `.ci/run`). The four channel transients had only 667 core-seconds each after 18.7
+minutes, because they shared the cores with every other run. Every other run had ended 11.4
+minutes in, and for the last 11 minutes the channel transients ran alone on half the machine. `signoff/easel.toml` now runs the project's command benches (loop
+benches, headroom, model, tester, flow, reset) under `nice -n 10`, so the channel transients
+share the cores with the decks alone, whose runs are short.
+
 Not taken:
 - reltol 1e-3 in the deck again stopped with "timestep too small", at ff_85C_3v6, 17.75 us, at a
   falling clock edge.
