@@ -52,7 +52,7 @@ check: test signoff
 
 typical: deps all
 	@echo "make typical: one whole-channel transient at tt_27C_3v3 (the channel bench, 72.5 us with"
-	@echo "the sequencer as transistors); it takes 15 to 30 minutes on one core, depending on the"
+	@echo "the sequencer as transistors); it takes 10 to 20 minutes on one core, depending on the"
 	@echo "machine's load, and prints its figures at the end."
 	signoff sim signoff/easel.toml channel --corner tt_27C_3v3
 

@@ -49,9 +49,9 @@ range is −40 to 85 °C.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone of commit e8a585d on 2026-12-23, with an empty
+Figures from one `bash .ci/run` in a clean clone of commit 248228d on 2026-12-24, with an empty
 HOME on 8 cores, at the four corners of the specification (tt_27C_3v3, ss_m40C_3v0, ff_85C_3v6,
-sf_m40C_3v6). It ended with SIGNOFF PASS for all three configurations and took 26 minutes. In
+sf_m40C_3v6). It ended with SIGNOFF PASS for all three configurations and took 20.5 minutes. In
 that run rgc_core and div_mirror were simulated as extracted from their layouts and every other
 block from its schematic netlist with estimated wire loads, so every row that uses the input
 core saw the extracted core. signoff prints "met on the schematic" for these rows because the
@@ -74,10 +74,10 @@ main curves and the open points.
 | regulated-cascode booster loop phase margin, worst of 20 pF and 50 pF at the input | at least 45 | 70.5 | deg | sf_m40C_3v6 | 70.5 | 78.77 | met on the schematic |
 | shaper amplifier loop phase margin in the Sallen-Key network, 5 pF load | at least 45 | 81.65 | deg | ff_85C_3v6 | 81.65 | 83.25 | met on the schematic |
 | peak detector loop phase margin while tracking, hold capacitor and 5 pF load | at least 45 | 47.68 | deg | sf_m40C_3v6 | 47.68 | 50.97 | met on the schematic |
-| from the supplies reaching their level to the shaper baseline staying within 5 mV of its final value | at most 200 | 138.34 | us | ss_m40C_3v0 | 102.19 | 138.34 | met on the schematic |
-| whole channel with its logic: held peak per charge for a 16 fC detector pulse, typical | at least 8, at most 16 | 10.917 | mV/fC | tt_27C_3v3 | 10.917 | 10.917 | met on the schematic |
-| whole channel with its logic: held peak per charge for a 16 fC detector pulse | at least 8, at most 16 | 10.3 | mV/fC | ff_85C_3v6 | 10.3 | 11.543 | met on the schematic |
-| test mode run by the sequencer: held value at ready against the detector pulse's | at most 15 | 10.113 | % | ss_m40C_3v0 | 0.18745 | 10.113 | met on the schematic |
+| from the supplies reaching their level to the shaper baseline staying within 5 mV of its final value | at most 200 | 138.49 | us | ss_m40C_3v0 | 102.87 | 138.49 | met on the schematic |
+| whole channel with its logic: held peak per charge for a 16 fC detector pulse, typical | at least 8, at most 16 | 11.02 | mV/fC | tt_27C_3v3 | 11.02 | 11.02 | met on the schematic |
+| whole channel with its logic: held peak per charge for a 16 fC detector pulse | at least 8, at most 16 | 10.404 | mV/fC | ff_85C_3v6 | 10.404 | 11.705 | met on the schematic |
+| test mode run by the sequencer: held value at ready against the detector pulse's | at most 15 | 10.118 | % | ss_m40C_3v0 | 0.13363 | 10.118 | met on the schematic |
 | power on both supplies together, idle with the clock running | at most 3.5 | 1.8769 | mW | tt_27C_3v3 | 1.8769 | 1.8769 | met on the schematic |
 | Verilog-A model charge gain against transistors | at most 5 | 1.383 | % | ff_85C_3v6 | 1.2234 | 1.383 | met on the schematic |
 | peak-held INL from 10,000 to 200,000 electrons, on the model (stretch) | at most 1 | 0.07035 | % | sf_m40C_3v6 | 0.012237 | 0.07035 | met on the schematic (stretch) |
@@ -87,7 +87,7 @@ main curves and the open points.
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | 599.38 | ns | tt_27C_3v3 | 599.38 | 599.38 | met |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.0971 | ns | tt_27C_3v3 | 0.0971 | 0.0971 | met |
 | ready low after start falls, four-phase handshake with the tester (two synchroniser clocks and one state clock) | at most 3 | 2.6508 | us | ss_m40C_3v0 | 2.6503 | 2.6508 | met on the schematic |
-| pd_reset_ext to pd_reset in normal mode, a 500 ns pulse between clock edges, through gating only | at most 50 | 1.1311 | ns | ss_m40C_3v0 | 0.7947 | 1.1311 | met on the schematic |
+| pd_reset_ext to pd_reset in normal mode, a 500 ns pulse between clock edges, through gating only | at most 50 | 1.1359 | ns | ss_m40C_3v0 | 0.79332 | 1.1359 | met on the schematic |
 | held change over 50 us of tracking a still baseline, peak detector alone (12 % test-mode error at ff leaves 2.4 % of 150 mV) | at most 3.5 | 3.091 | mV | ff_85C_3v6 | 0.047 | 3.091 | met on the schematic |
 | least saturation margin of the in source and the peak detector's bias devices, front end at rest, from a transient | at least 100 | 106.32 | mV | ss_m40C_3v0 | 106.32 | 159.93 | met on the schematic |
 | charge gain of the fitted Verilog-A model at the shaper peak, 16 fC bench pulse | at least 8, at most 16 | 10.223 | mV/fC | ff_85C_3v6 | 10.223 | 11.461 | met on the schematic |
@@ -116,7 +116,7 @@ make test
 ```
 
 Run the whole channel at typical and print its figures (one 72.5 µs transient with the
-sequencer as transistors, 15 to 30 minutes on one core depending on the machine's load):
+sequencer as transistors, 10 to 20 minutes on one core depending on the machine's load):
 
 ```
 make typical
@@ -141,10 +141,11 @@ make check
 Both install the Python packages they use (numpy, scipy, pytest). `bash .ci/run` also installs
 the Debian packages and then calls `make check`, which runs the three configurations side by
 side, the drawn blocks' at a lower priority. The four whole-channel transients (one a corner,
-about 17 minutes each alone) are the critical path, so `signoff/easel.toml` runs with a worker
-for each of its runs and every run starts at once. The run above took 26 minutes, and two later
-runs of the same benches on the same machine took 32 minutes, so CI does not stay under the
-30 minutes it aims at on every run (doc/design_notes.md). Four planted faults are caught on short rows: the servo's inputs swapped (row `gain`),
+about 14 minutes each in CI) are the critical path, so `signoff/easel.toml`
+runs with a worker for each of its runs, every run starts at once, and its command benches run
+at a lower priority than its decks. The run above took 20.5 minutes; three runs before these
+changes took 26 to 32 minutes (doc/design_notes.md).
+Four planted faults are caught on short rows: the servo's inputs swapped (row `gain`),
 the sequencer's reset polarity (row `sequencer_bench`, the tester bench), a shaper resistor
 drawn at twice its width (row `model_charge_gain`) and a missing via in one mirror unit (LVS of
 div_mirror).

@@ -81,7 +81,7 @@ tracks.
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone of commit e8a585d on 2026-12-23 (`signoff run`
+Figures from `bash .ci/run` in a clean clone of commit 248228d on 2026-12-24 (`signoff run`
 of `signoff/easel.toml`), worst over the four corners of the specification (tt_27C_3v3,
 ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6) unless a corner is named. The view says what was
 simulated: "extracted core" means rgc_core and div_mirror extracted from their layouts with the
@@ -105,11 +105,11 @@ and routed cells.
 | Shaper loop phase margin | at least 45 deg | 81.7 deg | ff_85C_3v6 | extracted core |
 | Peak detector loop phase margin, 0.1 to 65 uA | at least 45 deg | 47.7 deg | sf_m40C_3v6 | extracted core |
 | Start-up to a baseline within 5 mV | at most 200 us | 138 us | ss_m40C_3v0 | extracted core, sequencer as cell transistors |
-| Held peak per charge, whole channel | 8 to 16 mV/fC | 10.3 to 11.54 mV/fC | all corners | extracted core, sequencer as cell transistors |
-| Test-mode error, held at `ready` against the detector pulse | at most 15 % | 10.11 % | ss_m40C_3v0 | extracted core, sequencer as cell transistors |
+| Held peak per charge, whole channel | 8 to 16 mV/fC | 10.40 to 11.71 mV/fC | all corners | extracted core, sequencer as cell transistors |
+| Test-mode error, held at `ready` against the detector pulse | at most 15 % | 10.12 % | ss_m40C_3v0 | extracted core, sequencer as cell transistors |
 | Idle power, both supplies, clock running | at most 3.5 mW | 1.88 mW | tt_27C_3v3 | extracted core, sequencer as cell transistors |
 | `ready` low after `start` falls | at most 3 us | 2.65 us | all corners | extracted core, sequencer as cell transistors |
-| `pd_reset_ext` to `pd_reset` | at most 50 ns | 1.13 ns | ss_m40C_3v0 | extracted core, sequencer as cell transistors |
+| `pd_reset_ext` to `pd_reset` | at most 50 ns | 1.14 ns | ss_m40C_3v0 | extracted core, sequencer as cell transistors |
 | Held drift over 50 us of tracking | at most 3.5 mV | 3.09 mV | ff_85C_3v6 | schematic |
 | Least saturation margin at rest | at least 100 mV | 106 mV | ss_m40C_3v0 | extracted core |
 | Model charge gain against transistors | at most 5 % | 1.38 % | ff_85C_3v6 | model and extracted core |
@@ -131,12 +131,12 @@ Further figures of the same run, with no limit:
   source-gate voltage, so the 50 pF of the detector passes C dV into the shaper. The
   specification sets no limit on it. Supplies for the channel must be quiet to a level that
   this figure sets (for example 0.1 mV of `vdd` noise in the shaper's band is about 5 fC).
-- Model speed: the tester's sequence (222.5 us) took 538 s on the transistor front end
-  and 2.35 s on the model, both in the same run of bench `tester_speed` at tt, a speed-up of
-  229. Both runs had the sequencer as RTL in d_cosim. That run shared the machine with
-  every other run of the sign-off at once. In the CI run of commit 28380e2, where at most eight
-  runs shared it, the same bench read 138 s against 1.15 s, a speed-up of 120, so the figure
-  moves with the load.
+- Model speed: the tester's sequence (222.5 us) took 672 s on the transistor front end
+  and 1.53 s on the model, both in the same run of bench `tester_speed` at tt, a speed-up of
+  439. Both runs had the sequencer as RTL in d_cosim. That run shared the machine with every
+  other run of the sign-off at once, at a lower priority than the decks. In the CI run of commit
+  28380e2, where at most eight runs shared it, the same bench read 138 s against 1.15 s, a
+  speed-up of 120, so the figure moves with the load.
 
 ## Curves
 

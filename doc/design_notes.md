@@ -278,13 +278,13 @@ instead of 23. The CI run of commit b0d6aa8, with the flow's new limit, passed a
 configurations in 31.5 minutes, its channel transients again taking about 30 minutes. CI thus
 takes 26 to 32 minutes on this machine, and the channel transient alone sets that. The next
 steps are in its operating point (about 50 s of gmin stepping) and in the sequencer's cells,
-whose device evaluations take 83 % of the transient.
+whose device evaluations take 83 % of the transient. The next note follows this up.
 
 ## CI time: start-up steps and channel steps
 
 The benches other than the channel take about as much CPU time in CI as the four channel
-transients, so they too set CI time on 8 cores. Each bench alone at tt (`signoff sim`, 2026-12-24, input core
-extracted) took these core-seconds: start-up 372, injection 203 over its 10 samples, peak-detector
+transients, so they too set CI time on 8 cores. Each bench alone at tt (`signoff sim`,
+2026-12-24, input core extracted) took these core-seconds: start-up 372, injection 203 over its 10 samples, peak-detector
 loop 105, model 75, supply step 78, tester 75, `tester_speed` 170, flow 160, leakage 38, headroom
 26, booster loop 26, noise 25, gain 23, shaper and servo loops 16 each, `droop`, `pd_drift` and
 `reset` under 4. The start-up bench was the largest after the channel, four times 372 s.
@@ -304,11 +304,12 @@ change:
 The gain at the end of the run is the same to four digits at every corner.
 
 **Channel.** The same machine ran one channel transient in about 15 minutes of CPU time with
-little else running, and in about 19.5 minutes when eight ran at once, because the runs share its caches and memory.
-With 6 ns steps the four corners took 61,700 to 64,100 Newton iterations each. In 12 us probes at
-tt the iteration limit of 15, 30, 50 or 100 a step gave the same 7,448 iterations, so no step
-failed on that limit; the clock edges took about 240 iterations each, three quarters of the
-total with 15 ns steps. These are hand runs of copies of the CI decks of b6b7732, on 2026-12-24:
+little else running, and in about 19.5 minutes when eight ran at once, because the runs share
+its caches and memory. With 6 ns steps the four corners took 61,700 to 64,100 Newton iterations
+each. In 12 us probes at tt with 15 ns steps, an iteration limit of 15, 30, 50 or 100 a step
+gave the same 7,448 iterations, so no step failed on that limit. If the quiet stretches take two
+iterations a step, the 24 clock edges of the probe took about 240 iterations each, three
+quarters of the total. These are hand runs of copies of the CI decks of b6b7732, on 2026-12-24:
 
 | Variant | iterations (tt) | held (mV/fC): tt, ss, ff, sf | test-mode error: tt, ss, ff, sf |
 |---|---|---|---|
@@ -324,24 +325,37 @@ at tt), well inside the 8 to 16 mV/fC of the rows.
 
 **Injection.** The bench pulse now comes at 0.3 us instead of 1 us and the injection at 1.3 us,
 because the run starts from its operating point and the first microsecond held nothing. The run
-is 1.6 us, 1,663 time points instead of 2,363, and the ten samples read the same to five digits
+is 1.6 us, 1,663 time points instead of 2,363, and the ten samples read the same range
 (`signoff sim` of bench `inject` on 2026-12-24: 0.30214 to 0.55346 % at tt, 10.234 to 10.511 %
-at ss_m40C_3v0).
+at ss_m40C_3v0). Between the CI runs of b6b7732 and 248228d (below), none of the 40 samples
+moved by more than 0.0033 percentage points.
 
 **Priority.** In the CI run of commit e15b517 (clean clone, empty HOME, 8 cores) all three
 configurations passed in 24.5 minutes, with 8,300 core-seconds of user time (`/usr/bin/time`
 around `.ci/run`). The four channel transients had only 667 core-seconds each after 18.7
 minutes, because they shared the cores with every other run. Every other run had ended 11.4
-minutes in, and for the last 11 minutes the channel transients ran alone on half the machine. `signoff/easel.toml` now runs the project's command benches (loop
-benches, headroom, model, tester, flow, reset) under `nice -n 10`, so the channel transients
-share the cores with the decks alone, whose runs are short.
+minutes in, and for the last 11 minutes the channel transients ran alone on half the machine.
+`signoff/easel.toml` now runs the project's command benches (loop benches, headroom, model,
+tester, flow, reset) under `nice -n 10`, so the channel transients share the cores with the
+decks alone, whose runs are short.
+
+In the CI run of commit 248228d (clean clone, empty HOME, 8 cores), with all of the above, the
+three configurations passed in 20.5 minutes, with 7,950 core-seconds of user time. The spec
+check of easel.toml took 1127 s and its three faults 80 s. The channel transients had 262
+core-seconds each after 525 s, while the decks ran, and a full core each from then on; they
+ended after about 830 core-seconds each. The figures of the run are in the README. Against the
+CI run of b6b7732, the held charge and test-mode error moved as in the table above, the
+external reset delay by at most 5 ps, start-up by at most 0.7 us and the injection samples by
+at most 0.0033 percentage points; every other row read the same. The command benches ran
+slower under `nice`: `tester_speed` timed its transistor run at 672 s against 538 s in the run
+of e8a585d.
 
 Not taken:
 - reltol 1e-3 in the deck again stopped with "timestep too small", at ff_85C_3v6, 17.75 us, at a
   falling clock edge.
 - In the 12 us probes, 30 ns steps, trtol 40 and the trapezoidal rule saved 9 %, 9 % and 16 % of
-  the iterations. Each would loosen the pulse's integration further. The trapezoidal rule was
-  not run at the cold corners, where the bench first needed gear.
+  the iterations. Each would loosen the pulse's integration further, and the trapezoidal rule
+  was run only at tt, over those 12 us.
 - The operating point takes 2,499 iterations of dynamic gmin stepping, about 49 s, and 37 s with
   KLU. 1000 iterations before stepping (itl1) or none (noopiter) still needed the gmin stepping,
   and the fixed 20-step gmin ladder and source stepping both failed.
