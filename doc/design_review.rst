@@ -147,7 +147,7 @@ finding.
      - The injection figure took the internal pulse for the bench pulse when it was the larger,
        reading 0 %.
      - serious
-     - The bench pulse's search ends before the injection at 4 us.
+     - The bench pulse's search ends before the injection (now at 1.3 us).
      - ``tests/test_figures.py`` (internal pulse 1.2 and 0.8 times the bench pulse); row
        ``inject`` over 10 samples a corner
    * - D5

@@ -168,6 +168,10 @@ Every row of the specification was met in the run above. These points are still 
   the injector and the level shifters are simulated as schematics with estimated wire loads.
 - The channel model reads the tester's injections about 6 % above its own calibration pulse,
   where the transistors agree within 1 % (see the design notes).
-- The crossed corners (fast and hot at low supply, passives against transistors) were run on
-  the short benches before the peak detector was mended, and not yet on the peak-detector
-  benches, the headroom bench or the level shifter.
+- At the crossed corners (fast and hot at 3.0 V, passives against transistors), run outside CI
+  on 2026-12-24 on every corner bench and the whole channel, every row held except two. The
+  `in` source's saturation margin is 46 mV at ff_85C_3v6 with wcs passives, against the 100 mV
+  of its own row; it is still in saturation and the channel works there (held 10.88 mV/fC, ENC
+  3187 e-), but the margin is not mended. The peaking time reads 110.45 ns at fs_85C_3v0 and
+  110.001 ns at ff_85C_3v6 with wcs passives, where the specification sets it at typical only.
+  The figures are in the design notes.

@@ -381,9 +381,51 @@ the `in` source. Every row held there.
 | startup (us) | 95.1 | 119.7 | 88.6 | 143.8 |
 | supply step (fC per mV) | -47.5 | -47.4 | -45.4 | -48.0 |
 
-Not run at the crossings: the peak-detector benches (`droop`, `pd`, `pd_drift`), `headroom`,
-and the level shifter, whose only bench is the 30-minute channel transient. They wait for the
-next round of crossings, on the mended detector and the extracted input core.
+Not run at the crossings in that round: the peak-detector benches (`droop`, `pd`,
+`pd_drift`), `headroom`, and the level shifter, whose only bench is the channel transient. The
+next round, below, ran them.
+
+### Crossed corners on the mended detector and the extracted input core
+
+We ran every corner bench of easel.toml once more at the same four crossings, outside CI, on
+2026-12-24, with `signoff sim` on a temporary configuration that includes `signoff/easel.toml`
+and adds the four corners (vdd_logic 1.08 V at 3.0 V, 1.32 V at 3.6 V). The input core was
+extracted, the peak detector mended, and the benches were those of commit 8608628.
+
+| Bench | ff_85C_3v0 | fs_85C_3v0 | ss_m40C_3v0, bcs | ff_85C_3v6, wcs |
+|---|---|---|---|---|
+| gain (mV/fC), peak (ns) | 10.13, 101.5 | 10.29, 110.4 | 10.92, 90.8 | 10.90, 110.0 |
+| noise, ENC (e-) | 3402 | 3478 | 2770 | 3187 |
+| leak, baseline (mV), gain (%) | 0.27, 0.20 | 0.31, 0.10 | 0.28, 0.16 | 0.37, 0.56 |
+| inject, worst of 10 samples (%) | 9.65 | 0.62 | 9.69 | 10.65 |
+| droop (mV) | 0.001 | 0 | 0.001 | 0.002 |
+| servo margin (deg) | 82.3 | 82.4 | 82.2 | 82.1 |
+| rgc margin, worst of 20 and 50 pF (deg) | 81.0 | 80.5 | 77.0 | 75.2 |
+| shaper margin (deg) | 81.9 | 82.7 | 81.6 | 82.8 |
+| pd margin, worst of 0.1 to 65 uA (deg) | 51.0 | 50.2 | 45.9 | 52.9 |
+| startup (us) | 96.7 | 121.8 | 89.8 | 152.8 |
+| pd_drift (mV) | 3.07 | 1.61 | 0.21 | 2.58 |
+| headroom, least margin (mV) | 106.6 | 135.4 | 115.1 | **46.4** |
+| supply step (fC per mV) | -47.5 | -47.4 | -45.9 | -48.0 |
+| channel: held (mV/fC), test-mode error (%) | 10.16, 9.51 | 10.33, 0.07 | 10.98, 9.80 | 10.88, 10.35 |
+| channel: power (mW), handshake (us), reset delay (ns) | 1.79, 2.65, 0.91 | 1.67, 2.65, 0.99 | 1.50, 2.65, 1.12 | 2.24, 2.65, 0.80 |
+
+The channel transient, with 15 ns steps and KLU, ran through at all four crossings. The model,
+tester, reset and flow benches were not run at the crossings. Misses:
+
+- `headroom` at ff_85C_3v6 with wcs passives: the `in` source MS has 46 mV of margin against
+  the own row's 100 mV (129 mV at ff_85C_3v6 with bcs passives in CI). MS is still in
+  saturation, and the channel works there (held 10.88 mV/fC, ENC 3187 e-). MS's V_SD is the
+  booster's V_SG, smallest at ff, less the drop across its degeneration RS; RS is an rppd
+  resistor, and the run did not separate how much of the 83 mV comes from its wcs value and how
+  much from the other resistors. The mend would lower RS again (with its replicas in `bias`),
+  which changes the drawn rgc_core and raises ENC, as the note "In source margin at ff" found.
+  It is listed here and in the datasheet's open points, not mended.
+- `peaking` reads 110.45 ns at fs_85C_3v0 and 110.001 ns at ff_85C_3v6 with wcs, against 90 to
+  110 ns. The specification sets the peaking time at tt only, because with no trim the
+  corners move it; it is printed here for the record.
+- `pd_pm` is 45.9 deg at ss_m40C_3v0 with bcs passives, 200 nA of charger current: met, by
+  less than the 47.7 deg of the CI corners.
 
 ## Tester bench without an operating point
 
@@ -414,6 +456,8 @@ longer one.
 - The peak detector's margin is 47.7 degrees at sf, 400 nA of charger current, under the 20 %
   we aim for above the 45 degree row (note above).
 - `pd_drift` at ff is 3.1 mV against its own limit of 3.5 mV, 12 % inside it.
+- At the crossing ff_85C_3v6 with wcs passives, the `in` source has 46 mV of saturation margin
+  against the 100 mV of row `headroom` (note on the crossed corners above). Not mended.
 - The channel model reads the two test-mode injections of the tester bench about 6 % above
   its own calibration pulse at tt (held 181 mV against 171 mV expected for 16 fC, the shaper
   peak 184 against 174 mV), where the transistors read within 1 %. On a plain deck of the same
