@@ -83,7 +83,7 @@ finding.
      - The channel bench was costed too low for about 1000 PSP devices.
      - minor
      - 1 MHz clock and a 72.5 us run with steps of at most 15 ns and the KLU solver; about 14
-       minutes a corner in CI.
+       minutes a corner in the CI run of 248228d.
      - CI time, in the README
    * - R12
      - The input time constant did not match the booster loop's crossover.

@@ -141,7 +141,7 @@ make check
 Both install the Python packages they use (numpy, scipy, pytest). `bash .ci/run` also installs
 the Debian packages and then calls `make check`, which runs the three configurations side by
 side, the drawn blocks' at a lower priority. The four whole-channel transients (one a corner,
-about 14 minutes each in CI) are the critical path, so `signoff/easel.toml`
+about 14 minutes each in the run above) are the critical path, so `signoff/easel.toml`
 runs with a worker for each of its runs, every run starts at once, and its command benches run
 at a lower priority than its decks. The run above took 20.5 minutes; three runs before these
 changes took 26 to 32 minutes (doc/design_notes.md).

@@ -172,6 +172,6 @@ Every row of the specification was met in the run above. These points are still 
   on 2026-12-24 on every corner bench and the whole channel, every row held except two. The
   `in` source's saturation margin is 46 mV at ff_85C_3v6 with wcs passives, against the 100 mV
   of its own row; it is still in saturation and the channel works there (held 10.88 mV/fC, ENC
-  3187 e-), but the margin is not mended. The peaking time reads 110.45 ns at fs_85C_3v0 and
+  3187 e-, extracted core), but the margin is not mended. The peaking time reads 110.45 ns at fs_85C_3v0 and
   110.001 ns at ff_85C_3v6 with wcs passives, where the specification sets it at typical only.
   The figures are in the design notes.

@@ -291,8 +291,8 @@ loop 105, model 75, supply step 78, tester 75, `tester_speed` 170, flow 160, lea
 
 **Start-up.** Its 1 ms run stepped at 100 ns at most. The baseline settles with the servo's time
 constant of about 10 us, and the ramp's corners and the pulse at 900 us are breakpoints, so the
-bench now allows steps of up to 1 us. Hand runs of the CI decks of commit b6b7732 with that one
-change:
+bench now allows steps of up to 1 us. Hand runs of the CI decks of commit b6b7732 (input core
+extracted) with that one change:
 
 | Corner | settle (us), 1 us steps | settle (us), 100 ns steps | core-seconds |
 |---|---|---|---|
@@ -309,7 +309,8 @@ its caches and memory. With 6 ns steps the four corners took 61,700 to 64,100 Ne
 each. In 12 us probes at tt with 15 ns steps, an iteration limit of 15, 30, 50 or 100 a step
 gave the same 7,448 iterations, so no step failed on that limit. If the quiet stretches take two
 iterations a step, the 24 clock edges of the probe took about 240 iterations each, three
-quarters of the total. These are hand runs of copies of the CI decks of b6b7732, on 2026-12-24:
+quarters of the total. These are hand runs of copies of the CI decks of b6b7732 (input core
+extracted), on 2026-12-24:
 
 | Variant | iterations (tt) | held (mV/fC): tt, ss, ff, sf | test-mode error: tt, ss, ff, sf |
 |---|---|---|---|
