@@ -31,6 +31,8 @@ module tm_sequencer (
     logic       run, run_next;          // RESET was entered for a start
     logic       normal_enable;          // pd_reset_ext gate
     logic       reset_drive;
+    logic       ready_state;            // registered READY decode
+    logic       released;               // start fell while READY
 
     logic rst_meta, rst_sync_n;
     logic test_meta, test_sync;
@@ -79,6 +81,17 @@ module tm_sequencer (
     end
 
     assign start_request = toggle_sync ^ start_taken;
+
+    // HANDSHAKE RELEASE
+    // ready drops as soon as start falls, without waiting for the synchroniser. The
+    // flop only sets, and stays cleared while READY is not decoded, so a start that
+    // rises again before the state machine has left READY cannot raise ready again.
+    always_ff @(negedge start or negedge ready_state) begin
+        if (!ready_state)
+            released <= 1'b0;
+        else
+            released <= 1'b1;
+    end
 
     // NEXT STATE
     always_comb begin
@@ -154,7 +167,7 @@ module tm_sequencer (
             reset_drive   <= 1'b0;
             inj_fire      <= 1'b0;
             pd_hold       <= 1'b0;
-            ready         <= 1'b0;
+            ready_state   <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
@@ -174,11 +187,12 @@ module tm_sequencer (
             reset_drive <= (state_next == RESET) || (state_next == TRACK && count_next != 6'd0);
             inj_fire    <= (state_next == FIRE) || (state_next == WAIT) || (state_next == HOLD);
             pd_hold     <= (state_next == HOLD) || (state_next == READY) || (state_next == DONE);
-            ready       <= (state_next == READY);
+            ready_state <= (state_next == READY);
         end
     end
 
     // External reset bypasses every flop to reach the detector without delay.
     assign pd_reset = (normal_enable & pd_reset_ext) | reset_drive;
+    assign ready    = ready_state & ~released;
 
 endmodule

@@ -12,6 +12,8 @@ module tb_tm_sequencer;
     localparam logic [3:0] SERVED    = 4'b0011;
     localparam logic [3:0] HELD      = 4'b0010;
 
+    localparam logic [39:0] RELEASE_PHASES = {10'd1, 10'd2, 10'd500, 10'd999};  // ns after a rising edge
+
     localparam logic [27:0] UNUSED_CODES = {4'b1000, 4'b1001, 4'b1010, 4'b1011,
                                             4'b1101, 4'b1110, 4'b1111};
 
@@ -183,9 +185,27 @@ module tb_tm_sequencer;
     task automatic release_start;
         expect_outputs("READY while start is high", SERVED, 10);
         #240 start = 1'b0;
+        #1 check_outputs("READY released by the fall of start", HELD);
         tick();
-        expect_outputs("READY until start is synchronised", SERVED, 2);
-        expect_outputs("DONE", HELD, 5);
+        expect_outputs("READY and DONE after start fell", HELD, 7);
+    endtask
+
+    // The fall of start at a given delay after a rising clock edge must drop ready within
+    // RELEASE_LIMIT, whatever the phase, and ready must stay low until the next start.
+    localparam int RELEASE_LIMIT = 50;
+
+    task automatic release_at_phase(input int delay);
+        realtime fell;
+        expect_outputs("READY while start is high", SERVED, 3);
+        @(posedge clk);
+        #(delay) start = 1'b0;
+        fell = $realtime;
+        wait (!ready || $realtime - fell > 3 * PERIOD);
+        if (ready || $realtime - fell > RELEASE_LIMIT)
+            fail($sformatf("ready released %0t after start fell %0d ns after an edge",
+                           $realtime - fell, delay));
+        tick();
+        expect_outputs("DONE after a release at any phase", HELD, 5);
     endtask
 
     // Drop test so that the state machine sees it in one state and check
@@ -325,10 +345,16 @@ module tb_tm_sequencer;
         #300 start = 1'b1;
         tick();
         tester_waits = 1'b1;
-        expect_outputs("READY before the new request", SERVED, 2);
-        expect_outputs("DONE before the new request", HELD, 1);
+        expect_outputs("READY and DONE before the new request", HELD, 3);
         expect_run();
         release_start();
+
+        // Release of ready at the worst phases of start
+        for (int index = 0; index < 4; index++) begin
+            raise_start(1'b1);
+            expect_sequence(HELD);
+            release_at_phase(RELEASE_PHASES[10 * index +: 10]);
+        end
 
         // test glitch across an edge during TRACK is ignored
         fork
