@@ -27,12 +27,13 @@ save v(in) v(shaper_out)
 tran 10n 20u
 
 * MARGINS AT THE END OF THE TRANSIENT
-* V_DS and V_DSAT are signed for a PMOS, so the margin is taken on their magnitudes.
+* V_DS and V_DSAT are signed for a PMOS, and an extracted finger may have its drain and source
+* swapped, so every margin is taken on their magnitudes.
 let last = length(time) - 1
 let ms = (abs(@n.xfront.xrgc.xms.nsg13_hv_pmos[vds]) - abs(@n.xfront.xrgc.xms.nsg13_hv_pmos[vdss]))*1000
 let pd_m2 = (abs(@n.xfront.xpd.xm2.nsg13_hv_pmos[vds]) - abs(@n.xfront.xpd.xm2.nsg13_hv_pmos[vdss]))*1000
-let pd_tail = (@n.xfront.xpd.xm4.nsg13_hv_nmos[vds] - @n.xfront.xpd.xm4.nsg13_hv_nmos[vdss])*1000
-let pd_m5 = (@n.xfront.xpd.xm5.nsg13_hv_nmos[vds] - @n.xfront.xpd.xm5.nsg13_hv_nmos[vdss])*1000
+let pd_tail = (abs(@n.xfront.xpd.xm4.nsg13_hv_nmos[vds]) - abs(@n.xfront.xpd.xm4.nsg13_hv_nmos[vdss]))*1000
+let pd_m5 = (abs(@n.xfront.xpd.xm5.nsg13_hv_nmos[vds]) - abs(@n.xfront.xpd.xm5.nsg13_hv_nmos[vdss]))*1000
 let pd_m9 = (abs(@n.xfront.xpd.xm9.nsg13_hv_pmos[vds]) - abs(@n.xfront.xpd.xm9.nsg13_hv_pmos[vdss]))*1000
 let ms_margin_mv = ms[last]
 let pd_m2_margin_mv = pd_m2[last]

@@ -8,20 +8,29 @@ vsupply vdd 0 {vdd}
 cdetector in 0 {cdetector}
 ileak 0 in 100n
 
-* BIAS REPLICA OF THE IN SOURCE, 10 uA
-xrs_replica vdd sdeg_replica vdd rppd w=1u l=37.67u b=3
-xms_replica vbp_in vbp_in sdeg_replica vdd sg13_hv_pmos w=16u l=2u ng=2
-ireplica vbp_in 0 10u
-cbias vbp_in 0 10p
+* BIAS AND SHAPER
+* The real bias block sets the in source, and the real shaper loads outp. Both are copied
+* from build/netlist into the run folder beside this deck.
+.include bias.spice
+.include shaper.spice
+iibias 0 ibias 10u
+ribias 0 ibias 10meg
+cibias ibias 0 2p
+vref_source vref_s 0 1.2
+rref vref_s vref 100
+xbias ibias vbp_in ifix vcn ib_servo ib_shaper ib_pd vdd 0 bias
+xshaper outp shaper_out vref ib_shaper vdd 0 shaper
+cload_shaper shaper_out 0 5p
 
-* NEXT STAGE ON OUTP
+* MIRROR AND SERVO AT DC
 * The inductor stands in for div_mirror and the servo: it holds outp at its 1.2 V
-* baseline in the operating point and is open above 1 kHz.
+* baseline in the operating point and is open above 1 kHz. The bias block's other
+* current outputs end at about their loads' levels.
 lmirror outp baseline 1meg
 vbaseline baseline 0 1.2
-cshaper outp 0 150f
-rshaper outp shaper_x 180k
-cshaper_x shaper_x 0 25f
+vifix ifix 0 1.0
+vib_servo ib_servo 0 1.6
+vib_pd ib_pd 0 2.3
 
 xdut in outp vbp_in vdd 0 rgc_core
 

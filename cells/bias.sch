@@ -43,7 +43,7 @@ C {lab_pin.sym} 180 220 0 0 {name=l117 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 250 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 220 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {replica current, 10 uA} 260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 220 0 0 {name=MPR l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 220 0 0 {name=MPR l=1u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 250 0 0 {name=l120 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 600 220 0 0 {name=l121 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 640 190 0 0 {name=l122 sig_type=std_logic lab=sr}
@@ -61,7 +61,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 440 0 0 {name=CFB model=cap_cmim w=36.51u l=36.51
 C {lab_pin.sym} 200 410 0 0 {name=l128 sig_type=std_logic lab=vbp_in}
 C {lab_pin.sym} 200 470 0 0 {name=l129 sig_type=std_logic lab=vdd}
 T {vbp_in filter, returned to vdd} 260 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 440 0 0 {name=MPF l=2u w=12.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 440 0 0 {name=MPF l=1u w=38.4u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 470 0 0 {name=l130 sig_type=std_logic lab=ifix}
 C {lab_pin.sym} 600 440 0 0 {name=l131 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 640 410 0 0 {name=l132 sig_type=std_logic lab=sf}
@@ -71,7 +71,7 @@ C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RSF w=1u l=35.51u model=rppd body=vdd 
 C {lab_pin.sym} 1040 410 0 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 470 0 0 {name=l135 sig_type=std_logic lab=sf}
 T {scaled degeneration for 8 uA} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 440 0 0 {name=MPC l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 440 0 0 {name=MPC l=1u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 470 0 0 {name=l136 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1440 440 0 0 {name=l137 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1480 410 0 0 {name=l138 sig_type=std_logic lab=sc}

@@ -11,10 +11,10 @@ C {iopin.sym} -200 120 0 0 {name=p3 lab=vlo}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=vhi}
 C {iopin.sym} -200 200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 240 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CI model=cap_cmim w=10.30u l=10.30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CI model=cap_cmim w=10.25u l=10.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l100 sig_type=std_logic lab=inj}
 C {lab_pin.sym} 200 30 0 0 {name=l101 sig_type=std_logic lab=bp}
-T {160 fF with the fringe, 16 fC for 100 mV} 260 40 0 0 0.2 0.2 {}
+T {160 fF with the fringe and 0.9 fF of extracted wiring, 16 fC for 100 mV} 260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=MNL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l102 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 600 0 0 0 {name=l103 sig_type=std_logic lab=fire_b}

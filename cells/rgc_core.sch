@@ -25,12 +25,12 @@ C {lab_pin.sym} 1020 0 0 0 {name=l107 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1060 -30 0 0 {name=l108 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1060 0 0 0 {name=l109 sig_type=std_logic lab=in}
 T {common gate, 10 uA in weak inversion for gm; own well at in} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 0 0 0 {name=MS l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 0 0 0 {name=MS l=1u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 30 0 0 {name=l110 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1440 0 0 0 {name=l111 sig_type=std_logic lab=vbp_in}
 C {lab_pin.sym} 1480 -30 0 0 {name=l112 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} 1480 0 0 0 {name=l113 sig_type=std_logic lab=vdd}
-T {in source, wide for 100 mV of saturation margin at ss, -40 C} 1520 40 0 0 0.2 0.2 {}
+T {in source, W/L 48 for 120 mV of saturation margin at ff, 3.0 V, wcs} 1520 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 220 0 0 {name=RS w=1u l=28.25u model=rppd body=vdd spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 200 190 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 250 0 0 {name=l115 sig_type=std_logic lab=sdeg}

@@ -1,7 +1,8 @@
 """Saturation margins of the front end at rest, from benches/headroom.sp.
 
-The deck names the in source as in the schematic. An extracted rgc_core numbers its devices,
-so the source is found by its gate on vbp_in in the simulated netlist and renamed in a copy.
+The deck names each probed device as in the schematic. An extracted cell numbers its devices
+and may swap a finger's drain and source, so each device is found by its gate and channel
+nets in the simulated netlist and renamed in a copy.
 """
 
 import os
@@ -13,22 +14,37 @@ from pathlib import Path
 from easel.post import gate_devices
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = "xfront.xrgc.xms."
+
+# Probe prefix in the deck: subcircuit, gate, drain and source, model
+PROBES = {
+    "xfront.xrgc.xms.": ("rgc_core", "vbp_in", ("in", "sdeg"), "sg13_hv_pmos"),
+    "xfront.xpd.xm2.": ("peak_detector", "ib", ("vc", "vdd"), "sg13_hv_pmos"),
+    "xfront.xpd.xm4.": ("peak_detector", "nb", ("tail", "vss"), "sg13_hv_nmos"),
+    "xfront.xpd.xm5.": ("peak_detector", "in", ("c1", "tail"), "sg13_hv_nmos"),
+    "xfront.xpd.xm9.": ("peak_detector", "dm", ("dmd", "vdd"), "sg13_hv_pmos"),
+}
 
 
-def deck(template, netlist, header, source):
-    text = template.replace(SOURCE, f"xfront.xrgc.{source}.")
+def deck(template, netlist, header, devices):
+    """The deck with each probe prefix renamed to the device found for it."""
+    text = template
+    for prefix, device in devices.items():
+        text = text.replace(prefix, prefix.rsplit(".", 2)[0] + f".{device}.")
     text = re.sub(r"^(\.include benches/bench_sources\.inc)$",
                   f".include {header}\n.include {netlist}\n\\1", text, count=1, flags=re.M)
     return text
 
 
+def probed_devices(netlist):
+    return {prefix: gate_devices(netlist, subckt, gate, model, ends)[0]
+            for prefix, (subckt, gate, ends, model) in PROBES.items()}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
-    source = gate_devices(netlist, "rgc_core", "vbp_in", "sg13_hv_pmos")[0]
     path = folder / "headroom.sp"
-    path.write_text(deck((ROOT / "benches" / "headroom.sp").read_text(), netlist, header, source))
+    path.write_text(deck((ROOT / "benches" / "headroom.sp").read_text(), netlist, header, probed_devices(netlist)))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "headroom.log").write_text(output)

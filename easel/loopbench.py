@@ -17,9 +17,12 @@ def split_net(text, subckt, net, model, position, new, where=None):
     """Move one terminal of the matching devices inside subckt from net to a new net.
 
     model is a regular expression for the device's model or subcircuit and position the
-    index of the terminal among its nodes (a MOS gate is 1, its drain 0). where maps other
-    positions to the nets that they must be on.
+    index of the terminal among its nodes (a MOS gate is 1, its drain 0), or a tuple of
+    indices of which every one on net moves. where maps other positions to the nets that
+    they must be on.
     """
+    positions = (position,) if isinstance(position, int) else tuple(position)
+    conditions = where or {}
     lines = re.sub(r"\n\+", " ", text).split("\n")
     inside, moved = False, 0
     for number, line in enumerate(lines):
@@ -32,10 +35,13 @@ def split_net(text, subckt, net, model, position, new, where=None):
             inside = False
         elif inside and words[0][0].upper() in "XM":
             nodes = [word for word in words[1:] if "=" not in word]
-            wanted = {position: net, **(where or {})}
-            if len(nodes) > max(wanted) + 1 and re.fullmatch(model, nodes[-1], re.I) \
-                    and all(nodes[index] == name for index, name in wanted.items()):
-                words[1 + position] = new
+            if len(nodes) <= max((*positions, *conditions)) + 1 or not re.fullmatch(model, nodes[-1], re.I) \
+                    or not all(nodes[index] == name for index, name in conditions.items()):
+                continue
+            on_net = [index for index in positions if nodes[index] == net]
+            for index in on_net:
+                words[1 + index] = new
+            if on_net:
                 lines[number] = " ".join(words)
                 moved += 1
     if not moved:
@@ -57,12 +63,12 @@ def add_probe(text, subckt, load, drive):
 LOOPS = {
     "rgc": {"subckt": "rgc_core", "net": "g1", "model": "sg13_hv_pmos", "position": 1, "moved": "load",
             "cases": {"cin_20p": {"cdetector": "20p"}, "cin_50p": {"cdetector": "50p"}}, "sweep": "dec 20 1k 10g"},
-    "shaper": {"subckt": "shaper", "net": "out", "model": "sg13_hv_[np]mos", "position": 0, "moved": "drive",
+    "shaper": {"subckt": "shaper", "net": "out", "model": "sg13_hv_[np]mos", "position": (0, 2), "moved": "drive",
                "node": "shaper_out", "cases": {"nominal": {}}, "sweep": "dec 20 1k 10g"},
     "servo": {"subckt": "front_end", "net": "ctrl", "model": "div_mirror", "position": 1, "moved": "load",
               "cases": {"nominal": {}}, "sweep": "dec 20 0.1 100meg"},
-    "pd": {"subckt": "peak_detector", "net": "gate", "model": "sg13_hv_pmos", "position": 1, "where": {0: "held"},
-           "moved": "load",
+    # The probe breaks held at the pair's gates, because an extracted charger may name held as its source.
+    "pd": {"subckt": "peak_detector", "net": "held", "model": "sg13_hv_nmos", "position": 1, "moved": "load",
            "cases": {f"load_{current}": {"iheld": current, "reset_level": "0"}
                      for current in ("100n", "200n", "400n", "1u", "5u", "20u", "65u")},
            "sweep": "dec 20 1k 10g"},

@@ -2,12 +2,12 @@
 
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from easel.loop import phase_margin, tian_loop_gain
 from easel.loopbench import add_probe, split_net
+from easel.ngspice import run_probed
 from easel.rawfile import read_raw
 from easel.worst import worst
 
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rgc_core_loop.sp"
 CASES = ("cin_20p", "cin_50p")
 NODE, SOURCE = "v(xdut.g1_loop)", "i(v.xdut.vloop_probe)"
+NEIGHBOURS = ("bias", "shaper")
 
 
 def probed_netlist(text):
@@ -34,20 +35,12 @@ def margins(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ.get(name, "")).is_file():
-            sys.exit(f"{name} does not name a file")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    if header != (folder / "header.spice").resolve():
-        shutil.copyfile(header, folder / "header.spice")
-    (folder / "probed.spice").write_text(probed_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
-    shutil.copyfile(DECK, folder / DECK.name)
-
-    run = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "rgc_core_loop.log").write_text(log)
-    if run.returncode != 0 or "error" in log.lower().replace("reltol", ""):
-        sys.exit(f"ngspice failed on {DECK.name}; see rgc_core_loop.log")
+    for block in NEIGHBOURS:
+        source = ROOT / "build" / "netlist" / f"{block}.spice"
+        if not source.is_file():
+            sys.exit(f"missing {source}; run make netlists")
+        shutil.copyfile(source, folder / source.name)
+    run_probed(folder, DECK, probed_netlist)
 
     result = margins(folder)
     for case, (margin, crossover) in result.items():

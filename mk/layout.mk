@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := rgc_core div_mirror
+LAYOUT_CELLS := rgc_core div_mirror injector shaper peak_detector
 LAYOUT_PLOTS := $(LAYOUT_CELLS:%=doc/%_layout.png)
 
 .PHONY: layouts layout-plots
@@ -11,7 +11,7 @@ layouts: $(LAYOUT_CELLS:%=build/gds/%.gds)
 # GDS
 # A layout script writes the file named in $GDS_OUT. Magic leaves EXTBlock out
 # of rppd, so its output goes through the fix-up before it counts.
-build/gds/%.gds: layout/%.tcl scripts/gds_extblock.py mk/layout.mk
+build/gds/%.gds: layout/%.tcl layout/devices.tcl scripts/gds_extblock.py mk/layout.mk
 	@test -f "$(MAGICRC)" || { echo "missing $(MAGICRC)" >&2; exit 1; }
 	@mkdir -p build/magic/$* $(@D)
 	rm -f $@ build/magic/$*/$*.gds

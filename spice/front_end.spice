@@ -23,6 +23,5 @@ xls_fire inj_fire inj_fire_h inj_fire_hb vdd_logic vdd vss level_shifter
 
 * WIRES
 xwires in outp shaper_out held ctrl ifix vcn vbp_in ib_servo ib_shaper ib_pd vref
-+ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb
-+ xshaper.x xpd.gate vss wire_loads
++ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb vss wire_loads
 .ends front_end

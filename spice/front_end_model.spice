@@ -13,6 +13,7 @@ nchannel in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire
 + resistor_ratio={model_resistor_ratio}
 + filter_time={model_filter_time}
 + shaper_gain={model_shaper_gain}
++ shaper_curvature={model_shaper_curvature}
 + amplifier_time={model_amplifier_time}
 + slew_rise={model_slew_rise}
 + slew_fall={model_slew_fall}
@@ -32,6 +33,7 @@ nchannel in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire
 + droop_conductance={model_droop_conductance}
 + reset_resistance={model_reset_resistance}
 + injection_capacitance={model_injection_capacitance}
++ plate_time={model_plate_time}
 + logic_width={model_logic_width}
 + bias_resistance={model_bias_resistance}
 + supply_current={model_supply_current}

@@ -1,18 +1,15 @@
-* estimated wire loads; the drawn cells (rgc_core, div_mirror) carry their own extracted wiring,
-* and the loads on in and outp stand for the routes between the cells, which are not drawn
+* estimated wire loads; the drawn cells (rgc_core, div_mirror, shaper, peak_detector, injector)
+* carry their own extracted wiring, and these loads stand for the routes between the cells,
+* which are not drawn
 
 .subckt wire_loads in outp shaper_out held ctrl ifix vcn vbp_in ib_servo ib_shaper ib_pd vref
-+ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb shaper_x hold_gate vss
++ pd_rst pd_rst_b pd_hold_h pd_hold_hb inj_fire_h inj_fire_hb vss
 
 * SIGNAL PATH
 xc_in in vss cparasitic c=150f
 xc_outp outp vss cparasitic c=30f
 xc_shaper_out shaper_out vss cparasitic c=60f
 xc_held held vss cparasitic c=40f
-
-* INNER NETS
-xc_shaper_x shaper_x vss cparasitic c=3f
-xc_hold_gate hold_gate vss cparasitic c=5f
 
 * SERVO AND BIAS
 xc_ctrl ctrl vss cparasitic c=20f
