@@ -11,9 +11,13 @@ all: netlists sequencer layouts
 # NETLISTS
 netlists: $(NETLISTS)
 
+# xschem keeps its settings under $HOME/.xschem, so it gets a home inside build/ and an
+# empty or read-only HOME never makes it write outside the project.
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
 build/netlist/%.spice: cells/%.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	sed -i 's/^\*\*\(\.subckt\|\.ends\)/\1/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 

@@ -7,9 +7,10 @@
 * DETECTOR SHOT NOISE
 * A DC source is silent in .noise, so a resistor of 2kT/(q I) into a large capacitor carries the
 * leakage's 2qI without moving the operating point. ngspice gives a resistor whose value holds
-* temper no noise, so the value is fixed at 27 C and the resistor is held at 27 C at every corner,
-* which keeps its 4kT/R equal to 2qI.
-rshot in shot_return {2*1.380649e-23*300.15/(1.602177e-19*ileak)} temp=27
+* temper no noise, so the value is fixed for 27 C. ngspice-45 makes an instance temp=0 resistor
+* the noise of 27 C at every circuit temperature (temp=27 gives 54 C), which keeps its 4kT/R
+* equal to 2qI (tests/test_shot_noise.py).
+rshot in shot_return {2*1.380649e-23*300.15/(1.602177e-19*ileak)} temp=0
 cshot shot_return 0 1u
 
 * STIMULUS

@@ -9,7 +9,7 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
 import numpy as np  # noqa: E402
-from scipy import optimize, signal  # noqa: E402
+from scipy import integrate, optimize, signal  # noqa: E402
 
 from easel.ngspice import environment, run_deck  # noqa: E402
 from easel.pulse import find_peak  # noqa: E402
@@ -50,6 +50,20 @@ FIT_STEP = 0.5e-9
 
 FIT_EVALUATIONS = 400
 CHARGER_BISECTIONS = 30
+
+# Block characterisation settings
+SIGNAL_SPAN = 0.55            # V above vref at the shaper output for 200,000 e-
+CHARGER_DRIVE = 0.3           # V above vref at the detector input while its charger is measured
+KNEE_CURRENTS = (100e-9, 1e-9)  # A, the charger's exponential turn-off is read between these
+HOLD_FREQUENCY = 1e6          # Hz, where the hold capacitance is read
+BIAS_CURRENT = 10e-6          # A, the bench's ibias source, with 10 MOhm beside it
+BIAS_SHUNT = 10e6
+LEAK_STEP = (100e-9, 200e-9)  # A, detector leakage before and after the servo step
+LEAK_STEP_START = 1e-6
+SERVO_STOP = 60e-6
+SERVO_SKIP = 3e-6             # s after the step before the exponential tail is fitted
+INJECTION_EDGE = 0.2e-6
+INJECTION_STOP = 0.5e-6
 
 
 # PARAMETERS
@@ -96,7 +110,7 @@ xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire v
 .control
 set num_threads=1
 tran 0.5n {FRONT_END_STOP}
-write front_end.raw v(shaper_out) v(held) v(in) v(vref) v(vdd) v(xfront.outp) v(xfront.xshaper.x) i(vsupply)
+write front_end.raw v(shaper_out) v(held) v(in) v(vref) v(vdd) v(xfront.outp) v(xfront.xshaper.x) v(ibias) i(vsupply)
 .endc
 .end
 """
@@ -133,12 +147,40 @@ vheld_hold held_hold 0 {VREF + 0.2}
 xpd_reset vref held_reset vref vdd low vdd ib_reset vdd 0 peak_detector
 vheld_reset held_reset 0 {VREF + 0.05}
 
+* SHAPER OUTPUT RESISTANCE
+vshaper_rest shaper_rest 0 {VREF}
+xshaper_load shaper_rest shaper_loaded vref ib_shaper_load vdd 0 shaper
+iib_shaper_load ib_shaper_load 0 10u
+cload_loaded shaper_loaded 0 5p
+iout 0 shaper_loaded 0
+
+* LEVEL SHIFTER
+vsupply_logic vdd_logic 0 {{vdd_logic}}
+vshift shift_in 0 0
+xshift shift_in shift_out shift_out_b vdd_logic vdd 0 level_shifter
+
+* CHARGER
+* The input sits CHARGER_DRIVE above vref and the held node is swept through the charger's turn-off.
+vpd_charge pd_charge 0 {VREF + CHARGER_DRIVE}
+iib_charge ib_charge 0 10u
+xpd_charge pd_charge held_charge vref low vdd vdd ib_charge vdd 0 peak_detector
+vheld_charge held_charge 0 {VREF}
+
 .control
 set num_threads=1
 dc vshaper 0.6 2.4 5m
 write shaper_dc.raw v(shaper_in) v(shaper_out)
 dc vpd 1.1 1.9 5m
 write pd_dc.raw v(pd_in) v(held_track) i(vheld_hold) i(vheld_reset) v(vref)
+dc iout -20u 20u 1u
+write shaper_load.raw v(shaper_loaded)
+dc vheld_charge {VREF} {VREF + CHARGER_DRIVE + 0.1} 0.5m
+write charger.raw v(held_charge) i(vheld_charge)
+dc vshift 0 1.4 0.5m
+write shifter.raw v(shift_in) v(shift_out) v(vdd)
+alter vheld_hold ac = 1
+ac lin 1 {HOLD_FREQUENCY} {HOLD_FREQUENCY}
+write hold_ac.raw i(vheld_hold)
 .endc
 .end
 """
@@ -164,20 +206,76 @@ write shaper_step.raw v(shaper_out)
 """
 
 
-def model_deck(header, params_path, title, stimulus, control):
+def servo_deck(header, netlist):
+    return f"""* model characterisation: servo recovery from a detector leakage step
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/front_end.spice
+.include {ROOT}/spice/wire_loads.spice
+.param cdetector=50p ibias=10u ileak=0 charge=0
+.include {ROOT}/benches/bench_sources.inc
+ileak_step 0 in pwl(0 {LEAK_STEP[0]} {LEAK_STEP_START} {LEAK_STEP[0]} {LEAK_STEP_START + 10e-9} {LEAK_STEP[1]})
+vpd_reset pd_reset_s 0 {{vdd_logic}}
+rpd_reset pd_reset_s pd_reset 50
+vlogic_low logic_low 0 0
+rlogic_low logic_low logic_in 50
+xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset logic_in logic_in vdd vdd_logic 0
++ front_end
+.control
+set num_threads=1
+tran 10n {SERVO_STOP} 0 100n
+write servo_step.raw v(shaper_out) v(vref)
+.endc
+.end
+"""
+
+
+def injector_deck(header, netlist, in_level):
+    return f"""* model characterisation: injector charge into a held input
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vsupply_logic vdd_logic 0 {{vdd_logic}}
+vinj_lo_source vinj_lo_s 0 1.0
+rinj_lo vinj_lo_s vinj_lo 100
+vinj_hi_source vinj_hi_s 0 1.1
+rinj_hi vinj_hi_s vinj_hi 100
+vin_level in_s 0 {in_level:.6g}
+vmeter in_s in 0
+vfire fire_s 0 pwl(0 0 {INJECTION_EDGE} 0 {INJECTION_EDGE + 1e-9} {{vdd_logic}})
+rfire fire_s fire 50
+xshift fire fire_h fire_hb vdd_logic vdd 0 level_shifter
+xinj in fire_h fire_hb vinj_lo vinj_hi vdd 0 injector
+.control
+set num_threads=1
+tran 10p {INJECTION_STOP}
+write injector.raw i(vmeter) v(vinj_lo) v(vinj_hi)
+.endc
+.end
+"""
+
+
+# An injection moves the 50 pF input by about 0.3 mV at 2.55 V, which reltol 1e-4 would accept
+# as error, so the model decks run at a tighter tolerance than the transistor decks.
+MODEL_OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+
+def channel_deck(header, includes, subckt, title, stimulus, control, fire="0", options=""):
+    """A bench deck around the front end or its model, with the bench's sources and loads."""
+    lines = "\n".join(f".include {path}" for path in includes)
     return f"""* {title}
 .include {header}
-.include {params_path}
+{options}
+{lines}
 .param cdetector=50p ibias=10u ileak=100n charge={CHARGE_FC}f
 .include {ROOT}/benches/bench_sources.inc
-.include {WRAPPER}
 
 {stimulus}
-vinj_fire inj_fire_s 0 0
+vinj_fire inj_fire_s 0 {fire}
 rinj_fire inj_fire_s inj_fire 50
 
 xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vdd vdd_logic 0
-+ front_end_model
++ {subckt}
 
 .control
 set num_threads=1
@@ -185,6 +283,11 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def model_deck(header, params_path, title, stimulus, control, fire="0"):
+    return channel_deck(header, [params_path, WRAPPER], "front_end_model", title, stimulus, control, fire,
+                        MODEL_OPTIONS)
 
 
 GAIN_STIMULUS = """ipulse 0 in pwl(0 0 1u 0 {1u+2n} {charge/5n} {1u+10n} 0)
@@ -198,6 +301,22 @@ vpd_reset pd_reset_s 0 pwl(0 {vdd_logic} 0.5u {vdd_logic} {0.5u+1n} 0)
 rpd_reset pd_reset_s pd_reset 50
 vpd_hold pd_hold_s 0 pwl(0 0 1.5u 0 {1.5u+1n} {vdd_logic})
 rpd_hold pd_hold_s pd_hold 50"""
+
+
+# One bench pulse, then one injection, with the detector in reset
+EQUATION_PULSE = 1e-6
+EQUATION_INJECTION = 2e-6
+EQUATION_STOP = 2.6e-6
+EQUATION_STEP = 0.05e-9
+EQUATION_FIRE = f"pwl(0 0 {EQUATION_INJECTION} 0 {EQUATION_INJECTION + 1e-9} {{vdd_logic}})"
+EQUATION_CONTROL = f"""tran 0.5n {EQUATION_STOP}
+write model_equations.raw v(shaper_out) v(vref) v(inj_fire) v(vdd_logic) v(vinj_lo) v(vinj_hi)"""
+
+
+def transistor_inl_deck(header, netlist, control):
+    return channel_deck(header, [netlist, ROOT / "spice" / "front_end.spice", ROOT / "spice" / "wire_loads.spice"],
+                        "front_end", "transistor INL: held peak against charge, front end as transistors",
+                        INL_STIMULUS, control)
 
 
 def inl_control(charges_fc):
@@ -221,8 +340,22 @@ def shaper_swing(vin, vout, vdd, window=0.25):
     # The softplus clip reads ln 2 times its knee below the rail where the line meets the rail.
     crossing = VREF + (high - offset) / gain
     knee = (high - float(np.interp(crossing, vin, vout))) / np.log(2)
-    return {"shaper_gain": float(gain), "output_headroom": vdd - high, "output_floor": low,
-            "swing_knee": float(np.clip(knee, 5e-3, 0.5))}
+
+    # Gain and curvature over the signal range, up to 200,000 e- at the output
+    signal = (vin >= VREF - 0.02) & (vin <= VREF + SIGNAL_SPAN / gain)
+    if np.count_nonzero(signal) < 4:
+        raise SystemExit("the shaper DC sweep has too few points over the signal range")
+    square, slope, _ = np.polyfit(vin[signal] - VREF, vout[signal], 2)
+    return {"shaper_gain": float(slope), "shaper_curvature": float(square / slope),
+            "output_headroom": vdd - high, "output_floor": low, "swing_knee": float(np.clip(knee, 5e-3, 0.5))}
+
+
+def output_resistance(current, vout):
+    """Closed-loop output resistance from the output's level against a current forced into it."""
+    resistance = float(np.polyfit(np.asarray(current), np.asarray(vout), 1)[0])
+    if not resistance > 0:
+        raise SystemExit(f"the shaper output rose against its load current ({resistance:.3g} Ohm)")
+    return {"output_resistance": resistance}
 
 
 def slew_rates(time, vout):
@@ -241,6 +374,94 @@ def pd_transfer(vin, held, span=0.5):
     return {"pd_offset": float(offset), "pd_gain": float(gain), "pd_curvature": float(curvature)}
 
 
+def charger_limits(held, current):
+    """Largest charger current and the width of its exponential turn-off as held rises.
+
+    The forcing source's current is the charger's, positive into the held node.
+    """
+    held, current = np.asarray(held), np.asarray(current)
+    largest = float(current.max())
+    falling = held >= held[np.argmax(current)]
+    levels = []
+    for level in KNEE_CURRENTS:
+        below = np.flatnonzero(falling & (current <= level))
+        if not below.size or below[0] == 0 or largest <= KNEE_CURRENTS[0]:
+            raise SystemExit(f"the charger current never falls through {level:.3g} A")
+        k = below[0]
+        fraction = np.log(current[k - 1] / level) / np.log(current[k - 1] / max(current[k], 1e-18))
+        levels.append(held[k - 1] + fraction * (held[k] - held[k - 1]))
+    knee = (levels[1] - levels[0]) / np.log(KNEE_CURRENTS[0] / KNEE_CURRENTS[1])
+    return {"charger_current": largest, "charger_knee": float(knee)}
+
+
+def hold_capacitance(current, frequency=HOLD_FREQUENCY):
+    """Capacitance of the held node from the AC current of a 1 V source on it."""
+    return {"hold_capacitance": float(abs(np.imag(current)) / (2 * np.pi * frequency))}
+
+
+def injection(time, current, vinj_lo, vinj_hi, edge=INJECTION_EDGE):
+    """Effective injection capacitance and plate time from the current into a held input.
+
+    The plate pushes charge into the input, which leaves through the meter against its
+    reference direction, so the injected charge is the negative of the meter's.
+    """
+    time, current = np.asarray(time), np.asarray(current)
+    before = (time > edge - 50e-9) & (time < edge)
+    if np.count_nonzero(before) < 2:
+        raise SystemExit("no samples before the injection edge")
+    charge = -np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))))
+    charge -= -np.mean(current[before]) * time
+    charge -= np.interp(edge, time, charge)
+    total = float(np.mean(charge[time > time[-1] - 20e-9]))
+    step = float(vinj_hi - vinj_lo)
+    if not total > 0 or not step > 0:
+        raise SystemExit(f"no injected charge ({total:.3g} C for a {step:.3g} V step)")
+    after = time >= edge
+    rise = [float(np.interp(level * total, charge[after], time[after])) for level in (0.1, 0.9)]
+    return {"injection_capacitance": total / step, "plate_time": (rise[1] - rise[0]) / np.log(9)}
+
+
+def logic_width(vin, vout, vdd):
+    """tanh width of a level shifter's DC transfer, from its 12 % and 88 % input levels.
+
+    The shifter is regenerative, and at the cold corners its output dips by under 1 % just
+    after it flips, so each level is taken at its first rising crossing.
+    """
+    vin, level = np.asarray(vin), np.asarray(vout) / vdd
+    if level[0] > 0.12 or level[-1] < 0.88:
+        raise SystemExit("the level shifter's transfer does not rise through 12 % and 88 %")
+    crossings = []
+    for target in (0.12, 0.88):
+        k = int(np.argmax(level >= target))
+        crossings.append(float(np.interp(target, level[k - 1:k + 1], vin[k - 1:k + 1])))
+    return {"logic_width": (crossings[1] - crossings[0]) / (2 * np.arctanh(0.76))}
+
+
+def bias_resistance(voltage):
+    return {"bias_resistance": float(voltage / (BIAS_CURRENT - voltage / BIAS_SHUNT))}
+
+
+def servo_time(time, shaper, shaper_gain, start=LEAK_STEP_START + SERVO_SKIP):
+    """Integrator time of the model's servo from the exponential recovery after a leakage step.
+
+    In the model the baseline recovers with servo_time over the shaper gain.
+    """
+    time, shaper = np.asarray(time), np.asarray(shaper)
+    tail = time >= start
+    if np.count_nonzero(tail) < 10:
+        raise SystemExit("the servo step has too few samples after the step")
+    t, v = time[tail] - start, shaper[tail]
+
+    def decay(t, amplitude, tau, final):
+        return amplitude * np.exp(-t / tau) + final
+
+    guess = (v[0] - v[-1], (t[-1] - t[0]) / 5, v[-1])
+    (amplitude, tau, _), _ = optimize.curve_fit(decay, t, v, p0=guess, maxfev=2000)
+    if not tau > 0 or not abs(amplitude) > 1e-4:
+        raise SystemExit(f"no recovery after the leakage step (tau {tau:.3g} s, {amplitude:.3g} V)")
+    return {"servo_time": float(tau * shaper_gain)}
+
+
 def hold_currents(leakage, reset, hold_step=0.2, reset_step=0.05):
     """Droop conductance and reset resistance from the currents of the forcing sources.
 
@@ -253,9 +474,8 @@ def hold_currents(leakage, reset, hold_step=0.2, reset_step=0.05):
 
 
 # LINEAR CHANNEL
-# The fit leaves resistor_ratio and servo_time at their defaults, because the 16 fC pulse hardly
-# depends on them before the second pulse starts.
-LINEAR = ("input_resistance", "transimpedance", "outp_time", "feedback_time", "filter_time", "amplifier_time")
+LINEAR = ("input_resistance", "transimpedance", "outp_time", "feedback_time", "resistor_ratio", "filter_time",
+          "amplifier_time")
 
 
 def channel_system(params, cdetector=CDETECTOR, cload=SHAPER_LOAD):
@@ -282,6 +502,61 @@ def channel_system(params, cdetector=CDETECTOR, cload=SHAPER_LOAD):
     drive[5, 3], drive[5, 5] = 1, -1
     state = np.linalg.solve(mass, drive)
     return state, np.linalg.solve(mass, inject)
+
+
+def amplifier_rate(params, error):
+    """The model's slew-limited amplifier drive, as volts a time constant."""
+    scale = (params["slew_rise"] if error > 0 else params["slew_fall"]) * params["amplifier_time"]
+    ratio = error / scale
+    return scale * ratio / (1 + ratio ** 4) ** 0.25 + 1e-3 * error
+
+
+def integrate_equations(params, time, current, plate_target, cdetector=CDETECTOR, cload=SHAPER_LOAD):
+    """The model's own equations about its rest state, with the slew limit and the shaper's
+    curvature, integrated in Python. current is the bench current into in and plate_target the
+    plate's level above its rest, both on time. Returns shaper_out above its baseline."""
+    p = params
+    mass = np.diag([cdetector + p["injection_capacitance"], p["outp_time"] + p["feedback_time"], p["filter_time"],
+                    p["amplifier_time"], p["servo_time"], p["output_resistance"] * cload, p["plate_time"]])
+    mass[0, 6] = -p["injection_capacitance"]
+    mass[1, 3] = -p["feedback_time"]
+    inverse = np.linalg.inv(mass)
+
+    def derivative(t, state):
+        v_in, outp, x, amp, servo, out, plate = state
+        signal = v_in / p["input_resistance"]
+        error = p["shaper_gain"] * (x + p["shaper_curvature"] * x * x) - amp
+        drive = [np.interp(t, time, current) - signal,
+                 p["transimpedance"] * signal - (1 + p["resistor_ratio"]) * outp + p["resistor_ratio"] * x - servo,
+                 outp - x, amplifier_rate(p, error), out, amp - out, np.interp(t, time, plate_target) - plate]
+        return inverse @ np.array(drive)
+
+    solution = integrate.solve_ivp(derivative, (time[0], time[-1]), np.zeros(7), method="LSODA", t_eval=time,
+                                   rtol=1e-8, atol=1e-13, max_step=EQUATION_STEP)
+    if not solution.success:
+        raise SystemExit(f"the model's equations did not integrate: {solution.message}")
+    return solution.y[5]
+
+
+def equation_errors(params, plot):
+    """Shaper peaks of the compiled model against its equations, for the bench pulse and the
+    injection of one model_equations run, in percent."""
+    time = np.arange(0, EQUATION_STOP, EQUATION_STEP)
+    current = bench_current(time, CHARGE_FC * 1e-15, EQUATION_PULSE)
+    logic = float(np.median(plot["v(vdd_logic)"]))
+    fire = 0.5 * (1 + np.tanh((np.interp(time, plot["time"], plot["v(inj_fire)"]) - logic / 2) / params["logic_width"]))
+    step = float(np.median(plot["v(vinj_hi)"]) - np.median(plot["v(vinj_lo)"]))
+    shaper = integrate_equations(params, time, current, step * fire)
+
+    compiled = plot["v(shaper_out)"] - plot["v(vref)"]
+    errors = {}
+    for name, start, stop in (("pulse", EQUATION_PULSE, EQUATION_INJECTION - 0.01e-6),
+                              ("injection", EQUATION_INJECTION, EQUATION_STOP)):
+        window = (start - 0.3e-6, start - 0.01e-6)
+        ours = find_peak(plot["time"], compiled, window, start, "positive", stop).amplitude
+        theirs = find_peak(time, shaper, window, start, "positive", stop).amplitude
+        errors[name] = abs(ours / theirs - 1) * 100
+    return errors
 
 
 def simulate_channel(params, time, current):
@@ -379,6 +654,11 @@ def fit_charger(params, time, shaper, vref, held_start, held_measured):
 
 
 # FIGURES
+def input_time(params, cdetector=CDETECTOR):
+    """The fitted input time constant with the detector, which the booster loop sets."""
+    return params["input_resistance"] * (cdetector + params["injection_capacitance"])
+
+
 def gain_error(model_gain, transistor_gain):
     return abs(model_gain / transistor_gain - 1) * 100
 
@@ -425,33 +705,55 @@ def characterise(folder, header=None, netlist=None):
         header, netlist = environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     params = defaults()
+    fitted = set()
+
+    def take(values):
+        params.update(values)
+        fitted.update(values)
 
     # BLOCK SWEEPS
     run_deck(folder, "blocks", blocks_deck(header, netlist))
     shaper_dc = read_raw(folder / "shaper_dc.raw")[-1]
-    params.update(shaper_swing(shaper_dc["v(shaper_in)"], shaper_dc["v(shaper_out)"], vdd))
+    take(shaper_swing(shaper_dc["v(shaper_in)"], shaper_dc["v(shaper_out)"], vdd))
     run_deck(folder, "shaper_step", step_deck(header, netlist))
     step = read_raw(folder / "shaper_step.raw")[-1]
-    params.update(slew_rates(step["time"], step["v(shaper_out)"]))
+    take(slew_rates(step["time"], step["v(shaper_out)"]))
     pd_dc = read_raw(folder / "pd_dc.raw")[-1]
-    params.update(pd_transfer(pd_dc["v(pd_in)"], pd_dc["v(held_track)"]))
-    params.update(hold_currents(float(np.median(pd_dc["i(vheld_hold)"])), float(np.median(pd_dc["i(vheld_reset)"]))))
+    take(pd_transfer(pd_dc["v(pd_in)"], pd_dc["v(held_track)"]))
+    take(hold_currents(float(np.median(pd_dc["i(vheld_hold)"])), float(np.median(pd_dc["i(vheld_reset)"]))))
+    load = read_raw(folder / "shaper_load.raw")[-1]
+    take(output_resistance(load["i(i-sweep)"], load["v(shaper_loaded)"]))
+    charger = read_raw(folder / "charger.raw")[-1]
+    take(charger_limits(charger["v(held_charge)"], charger["i(vheld_charge)"]))
+    shifter = read_raw(folder / "shifter.raw")[-1]
+    take(logic_width(shifter["v(shift_in)"], shifter["v(shift_out)"], float(np.median(shifter["v(vdd)"]))))
+    take(hold_capacitance(complex(read_raw(folder / "hold_ac.raw")[-1]["i(vheld_hold)"][0])))
 
     # FRONT END
     run_deck(folder, "front_end", front_end_deck(header, netlist))
     plot = read_raw(folder / "front_end.raw")[-1]
     raw_time = plot["time"]
     rest = (raw_time >= BASELINE[0]) & (raw_time <= BASELINE[1])
-    params["input_drop"] = float(np.mean(plot["v(vdd)"][rest] - plot["v(in)"][rest]))
-    params["baseline_offset"] = float(np.mean(plot["v(shaper_out)"][rest] - plot["v(vref)"][rest]))
-    params["supply_current"] = float(-np.mean(plot["i(vsupply)"][rest]))
+    take({"input_drop": float(np.mean(plot["v(vdd)"][rest] - plot["v(in)"][rest]))})
+    take({"baseline_offset": float(np.mean(plot["v(shaper_out)"][rest] - plot["v(vref)"][rest]))})
+    take({"supply_current": float(-np.mean(plot["i(vsupply)"][rest]))})
+    take(bias_resistance(float(np.mean(plot["v(ibias)"][rest]))))
+
+    # INJECTOR AND SERVO
+    run_deck(folder, "injector", injector_deck(header, netlist, vdd - params["input_drop"]))
+    plot_injector = read_raw(folder / "injector.raw")[-1]
+    take(injection(plot_injector["time"], plot_injector["i(vmeter)"],
+                            float(np.median(plot_injector["v(vinj_lo)"])), float(np.median(plot_injector["v(vinj_hi)"]))))
+    run_deck(folder, "servo_step", servo_deck(header, netlist))
+    step_plot = read_raw(folder / "servo_step.raw")[-1]
+    take(servo_time(step_plot["time"], step_plot["v(shaper_out)"] - step_plot["v(vref)"], params["shaper_gain"]))
 
     time = np.arange(0, FIT_STOP - PULSE_START, FIT_STEP)
     measured = {name: uniform(plot, vector, time + PULSE_START)
                 for name, vector in (("in", "v(in)"), ("outp", "v(xfront.outp)"), ("x", "v(xfront.xshaper.x)"),
                                      ("shaper_out", "v(shaper_out)"))}
     current = bench_current(time, FIT_CHARGE_FC * 1e-15, 0.0)
-    params = fit_channel(time, current, measured, params)
+    take({name: value for name, value in fit_channel(time, current, measured, params).items() if name in LINEAR})
 
     # PEAK DETECTOR DYNAMICS
     track = (raw_time >= RESET_RELEASE + 0.05e-6) & (raw_time <= HOLD_START)
@@ -460,12 +762,27 @@ def characterise(folder, header=None, netlist=None):
     held_start = float(np.interp(LARGE_START, raw_time, plot["v(held)"]))
     window = np.arange(LARGE_START, HOLD_START, FIT_STEP)
     shaper = np.interp(window, raw_time, plot["v(shaper_out)"])
-    params["charger_transconductance"] = fit_charger(params, window, shaper, vref, held_start, held_measured)
+    take({"charger_transconductance": fit_charger(params, window, shaper, vref, held_start, held_measured)})
 
     missing = set(wrapper_names()) ^ set(params)
     if missing:
         raise SystemExit(f"the wrapper and the model differ in {', '.join(sorted(missing))}")
+    unfitted = set(params) - fitted
+    if unfitted:
+        raise SystemExit(f"no block bench sets {', '.join(sorted(unfitted))}")
     return write_params(folder / PARAM_FILE, params)
+
+
+def transistor_inl(folder):
+    """The model's INL sweep run on the transistor front end, for a record beside the model's."""
+    header, netlist = environment()
+    charges = INL_ELECTRONS * ELECTRON_FC
+    output = run_deck(folder, "transistor_inl", transistor_inl_deck(header, netlist, inl_control(charges)))
+    swept, held = inl_points(output, charges.size)
+    for charge, value in zip(swept, held):
+        print(f"held_{charge / ELECTRON_FC:.0f}e_mv = {value * 1e3:.6g}")
+    print(f"inl_pct = {inl(swept, held):.6g}")
+    print(f"held_full_scale_mv = {held[-1] * 1e3:.6g}")
 
 
 def main():
@@ -479,6 +796,13 @@ def main():
                                               "tran 0.5n 1.6u\nwrite model_gain.raw v(shaper_out) v(held)"))
     model = shaper_gain_mv_fc(folder / "model_gain.raw")
 
+    # COMPILED MODEL AGAINST ITS EQUATIONS
+    run_deck(folder, "model_equations", model_deck(header, params_path, "model against its equations",
+                                                   GAIN_STIMULUS, EQUATION_CONTROL, EQUATION_FIRE))
+    params = {name: float(value) for name, value in
+              re.findall(r"^\.param model_(\w+)=(\S+)$", params_path.read_text(), re.M)}
+    errors = equation_errors(params, read_raw(folder / "model_equations.raw")[-1])
+
     # MODEL INL
     charges = INL_ELECTRONS * ELECTRON_FC
     output = run_deck(folder, "model_inl", model_deck(header, params_path, "model INL: held peak against charge",
@@ -486,7 +810,9 @@ def main():
     swept, held = inl_points(output, charges.size)
     figures = {"gain_error_pct": gain_error(model, transistor), "gain_mv_fc": model,
                "transistor_gain_mv_fc": transistor, "inl_pct": inl(swept, held),
-               "held_full_scale_mv": held[-1] * 1e3}
+               "held_full_scale_mv": held[-1] * 1e3, "equation_pulse_error_pct": errors["pulse"],
+               "equation_injection_error_pct": errors["injection"], "equation_error_pct": max(errors.values()),
+               "input_time_ns": input_time(params) * 1e9}
     for name, value in figures.items():
         if not np.isfinite(value):
             raise SystemExit(f"{name} is not a number")
@@ -494,6 +820,9 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 1:
-        raise SystemExit("usage: python3 -m easel.model")
-    main()
+    if sys.argv[1:] == ["transistor-inl"]:
+        transistor_inl(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        raise SystemExit("usage: python3 -m easel.model [transistor-inl]")

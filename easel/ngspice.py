@@ -1,6 +1,7 @@
 """Running ngspice decks for the command benches."""
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -24,3 +25,17 @@ def environment():
         return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise SystemExit(f"{missing.args[0]} is not set") from None
+
+
+def run_probed(folder, deck, probed):
+    """Run a block deck that includes header.spice and probed.spice, the simulated netlist with a
+    loop probe placed in it. Fails on any error."""
+    folder = Path(folder)
+    header, netlist = environment()
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SystemExit(f"{path} is not a file")
+    if Path(header).resolve() != (folder / "header.spice").resolve():
+        shutil.copyfile(header, folder / "header.spice")
+    (folder / "probed.spice").write_text(probed(Path(netlist).read_text()))
+    return run_deck(folder, Path(deck).stem, Path(deck).read_text())

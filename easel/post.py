@@ -48,8 +48,12 @@ def device_totals(names):
     return [name for name in names if "#" not in name and not any(name.startswith(other + "_") for other in names if other != name)]
 
 
-def gate_devices(netlist, subckt, gate, model):
-    """Instance names in a subcircuit of the MOS devices of a model whose gate is on a net."""
+def gate_devices(netlist, subckt, gate, model, ends=None):
+    """Instance names in a subcircuit of the MOS devices of a model whose gate is on a net.
+
+    ends, where given, are the drain and source nets in either order, because an extracted
+    finger may have them swapped.
+    """
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     inside, found = False, []
     for line in text.split("\n"):
@@ -61,8 +65,9 @@ def gate_devices(netlist, subckt, gate, model):
         elif words[0].lower().startswith(".ends"):
             inside = False
         elif inside and words[0][0].lower() == "x":
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) >= 5 and nodes[4].lower() == model and nodes[1].lower() == gate:
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if len(nodes) >= 5 and nodes[4] == model and nodes[1] == gate \
+                    and (ends is None or sorted((nodes[0], nodes[2])) == sorted(ends)):
                 found.append(words[0].lower())
     if not found:
         raise SystemExit(f"no {model} with its gate on {gate} in subcircuit {subckt} of {netlist}")

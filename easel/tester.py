@@ -14,9 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 # The channel that the sequencer_bench row judges: "transistor" or "model".
 ROW_CHANNEL = "model"
 
+# The model is judged tighter than the specification's 15 %, because it has neither mismatch nor
+# noise. The model decks also run at a tighter tolerance than the transistor decks: an injection
+# moves the 50 pF input by about 0.3 mV, which reltol 1e-4 at 2.55 V would accept as error.
+# The transistor channel runs two readings an injection, to keep its run short; production runs
+# the program's default.
 CHANNELS = {
-    "transistor": {"subckt": "front_end", "include": ["spice/front_end.spice", "spice/wire_loads.spice"]},
-    "model": {"subckt": "front_end_model", "include": ["spice/front_end_model.spice"]},
+    "transistor": {"subckt": "front_end", "include": ["spice/front_end.spice", "spice/wire_loads.spice"],
+                   "tolerance": 0.15, "readings": 2, "options": ""},
+    "model": {"subckt": "front_end_model", "include": ["spice/front_end_model.spice"],
+              "tolerance": 0.02, "readings": 8, "options": ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"},
 }
 
 SOURCES = ["rtl/tm_sequencer.sv", "benches/tester/tester_top.sv", "benches/tester/tester.sv"]
@@ -30,15 +37,20 @@ VINJ_HALF = 1.05
 DIGITS = 10
 CODE_OFFSET = 512
 
-# The program raises done after its count, which stops the run at 222.5 us. Every wait in it is
-# bounded, and with each at its bound the program ends before 250 us, so a run that reaches
-# STOP_US has hung.
-STOP_US = 300
+# The program raises done after its count, which stops the run at 222.5 us with one reading an
+# injection and about 61 us later for every further reading of each of its two injections. Every
+# wait in it is bounded, and with each at its bound the program ends before 250 us plus 70 us a
+# further reading, so a run that reaches stop_us has hung.
+def stop_us(readings):
+    return 300 + 2 * 70 * (readings - 1)
+
+
 STEP_NS = 20
 
 DECK = """* tester: production tester program and sequencer in d_cosim, {channel} channel
 .include {header}
 .include {netlist}
+{options}
 .param cdetector=50p ibias=10u ileak=100n
 .include {root}/benches/bench_sources.inc
 {includes}
@@ -117,10 +129,11 @@ def vinj_lo():
     return float(found[0])
 
 
-def compile_tester(output):
+def compile_tester(output, channel, readings=None):
     """Compile the tester with its settings, the same ones that the deck is written with."""
     settings = {"CALIBRATION_FC": CALIBRATION_FC, "INJECTION_FF": INJECTION_FF, "VINJ_LO": vinj_lo(),
-                "VINJ_FULL": VINJ_FULL, "VINJ_HALF": VINJ_HALF, "PULSE_NS": PULSE_NS, "CODE_OFFSET": CODE_OFFSET}
+                "VINJ_FULL": VINJ_FULL, "VINJ_HALF": VINJ_HALF, "PULSE_NS": PULSE_NS, "CODE_OFFSET": CODE_OFFSET,
+                "TOLERANCE": CHANNELS[channel]["tolerance"], "READINGS": readings or CHANNELS[channel]["readings"]}
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tester_top",
                *(f"-Ptester_top.{name}={value}" for name, value in settings.items()), "-o", str(output),
                *(str(ROOT / source) for source in SOURCES)]
@@ -133,17 +146,18 @@ def compile_tester(output):
     return output
 
 
-def deck(channel, includes, header, netlist):
+def deck(channel, includes, header, netlist, readings=None):
     codes = " ".join(f"code_{bit}" for bit in reversed(range(DIGITS)))
     nodes = " ".join(f"digit_{bit}" for bit in reversed(range(DIGITS)))
     digits = "\n".join(f"bdigit_{bit} digit_{bit} 0 v=floor((v(code)+0.5)/{2 ** bit})"
                        f"-2*floor((v(code)+0.5)/{2 ** (bit + 1)})" for bit in range(DIGITS))
-    return DECK.format(channel=channel, header=header, netlist=netlist, root=ROOT,
+    return DECK.format(channel=channel, header=header, netlist=netlist, root=ROOT, options=CHANNELS[channel]["options"],
                        includes="\n".join(f".include {path}" for path in includes),
                        subckt=CHANNELS[channel]["subckt"], codes=codes, digit_nodes=nodes, digits=digits,
                        vinj_half=VINJ_HALF, vinj_full=VINJ_FULL,
                        pulse_amps=f"{CALIBRATION_FC * 1e-15 / (PULSE_NS * 1e-9):.6g}",
-                       offset=CODE_OFFSET, full=2 ** DIGITS - 1, step=STEP_NS, stop=STOP_US)
+                       offset=CODE_OFFSET, full=2 ** DIGITS - 1, step=STEP_NS,
+                       stop=stop_us(readings or CHANNELS[channel]["readings"]))
 
 
 def channel_includes(channel, folder):
@@ -181,13 +195,13 @@ def errors(output):
     return found
 
 
-def simulate(channel, folder):
+def simulate(channel, folder, readings=None):
     """Run the tester on one channel in its own folder. Returns the failure count and the seconds taken."""
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = environment()
-    compile_tester(folder / "tester.vvp")
+    compile_tester(folder / "tester.vvp", channel, readings)
     path = folder / "tester.sp"
-    path.write_text(deck(channel, channel_includes(channel, folder), header, netlist))
+    path.write_text(deck(channel, channel_includes(channel, folder), header, netlist, readings))
     began = time.perf_counter()
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -227,9 +241,12 @@ def main(argv):
         failures, _ = simulate(ROW_CHANNEL, folder)
         print(f"failures = {failures}")
         return
+    # Both channels run the same sequence, with the transistor channel's count of readings, so that
+    # their times compare.
     figures = {}
+    readings = CHANNELS["transistor"]["readings"]
     for channel in ("transistor", "model"):
-        figures[f"{channel}_failures"], figures[f"{channel}_seconds"] = simulate(channel, folder / channel)
+        figures[f"{channel}_failures"], figures[f"{channel}_seconds"] = simulate(channel, folder / channel, readings)
     figures["speedup"] = speedup(figures["transistor_seconds"], figures["model_seconds"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

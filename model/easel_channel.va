@@ -13,6 +13,7 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
     electrical x;      // second Sallen-Key node, amplifier input
     electrical amp;    // amplifier output
     electrical servo;  // baseline correction, as volts at outp
+    electrical plate;  // injector bottom plate
 
     // INPUT
     parameter real input_resistance = 270 from (0:inf);     // Ohm, sets the input time constant with the detector
@@ -25,6 +26,7 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
     parameter real resistor_ratio = 2.4 from (0:inf);       // transimpedance over R2
     parameter real filter_time = 13e-9 from (0:inf);        // s, R2 times the capacitance on x
     parameter real shaper_gain = 2.05 from (0:inf);         // 1 + RF1/RF2
+    parameter real shaper_curvature = 0;                     // 1/V, second-order term of the amplifier's input
     parameter real amplifier_time = 10e-9 from (0:inf);     // s, closed-loop amplifier pole
     parameter real slew_rise = 25e6 from (0:inf);           // V/s
     parameter real slew_fall = 25e6 from (0:inf);           // V/s
@@ -50,12 +52,13 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
 
     // INJECTOR, LOGIC AND SUPPLIES
     parameter real injection_capacitance = 160e-15 from [0:inf);  // F
+    parameter real plate_time = 300e-12 from (0:inf);       // s, bottom-plate edge
     parameter real logic_width = 0.05 from (0:inf);         // V, tanh scale of the logic pins
     parameter real bias_resistance = 80e3 from (0:inf);     // Ohm, the ibias diode
     parameter real supply_current = 0.57e-3 from [0:inf);   // A, from vdd at rest
 
     real signal, target, limited, error, scale, rate;
-    real reset_level, hold_level, fire_level, plate, charge_error, charger;
+    real reset_level, hold_level, fire_level, plate_level, charge_error, charger;
 
     analog function real softplus;
         input value, width;
@@ -81,8 +84,12 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
         I(in, vss) <+ signal;
 
         // INJECTOR
-        plate = V(vinj_lo, vss) + V(vinj_hi, vinj_lo)*fire_level;
-        I(in, vss) <+ injection_capacitance*ddt(V(in, vss) - plate);
+        // The plate charges over plate_time on its own node. A plate that followed the logic
+        // edge directly moved 0.1 V in about 0.1 ns, faster than the step control resolves
+        // on the 50 pF input, and the injected charge came out several percent high.
+        plate_level = V(vinj_lo, vss) + V(vinj_hi, vinj_lo)*fire_level;
+        I(plate) <+ plate_time*ddt(V(plate)) + V(plate) - plate_level;
+        I(in, vss) <+ injection_capacitance*ddt(V(in, vss) - V(plate));
 
         // SALLEN-KEY SHAPER
         I(outp) <+ outp_time*ddt(V(outp)) + feedback_time*ddt(V(outp) - V(amp))
@@ -90,7 +97,7 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
         I(x) <+ filter_time*ddt(V(x)) - (V(outp) - V(x));
 
         // AMPLIFIER SLEW AND SWING
-        error = shaper_gain*V(x) - V(amp);
+        error = shaper_gain*(V(x) + shaper_curvature*V(x)*V(x)) - V(amp);
         if (error > 0) begin
             scale = slew_rise*amplifier_time;
         end else begin

@@ -23,7 +23,7 @@ def test_source_is_continuous_time():
 def test_wrapper_passes_every_model_parameter():
     names = list(model.defaults())
     assert model.wrapper_names() == names
-    assert len(names) == len(set(names)) == 30
+    assert len(names) == len(set(names)) == 32
 
 
 def test_parameter_file(tmp_path):
@@ -52,6 +52,24 @@ def test_shaper_knee_of_a_soft_limit():
     assert figures["swing_knee"] == pytest.approx(0.04, rel=0.02)
 
 
+def test_shaper_curvature_of_a_bent_transfer():
+    vin = np.linspace(0.6, 2.4, 361)
+    drive = vin - 1.2
+    vout = np.clip(1.2 + 2.8 * drive + 0.5 * drive**2, 0.2, 3.0)
+    figures = model.shaper_swing(vin, vout, vdd=3.3)
+    assert figures["shaper_gain"] == pytest.approx(2.8, rel=1e-6)
+    assert figures["shaper_curvature"] == pytest.approx(0.5 / 2.8, rel=1e-5)
+    bent_down = model.shaper_swing(vin, np.clip(1.2 + 2.8 * drive - 0.5 * drive**2, 0.2, 3.0), vdd=3.3)
+    assert bent_down["shaper_curvature"] == pytest.approx(-0.5 / 2.8, rel=1e-5)
+
+
+def test_output_resistance_of_a_loaded_output():
+    current = np.linspace(-20e-6, 20e-6, 41)
+    assert model.output_resistance(current, 1.2 + 4300 * current)["output_resistance"] == pytest.approx(4300)
+    with pytest.raises(SystemExit, match="rose against"):
+        model.output_resistance(current, 1.2 - 4300 * current)
+
+
 def test_slew_rates_of_a_trapezoid():
     time = np.linspace(0, 1e-6, 1001)
     vout = np.interp(time, [0, 0.2e-6, 0.25e-6, 0.6e-6, 0.7e-6, 1e-6], [1.2, 1.2, 2.2, 2.2, 1.2, 1.2])
@@ -69,6 +87,64 @@ def test_peak_detector_transfer():
     assert figures["pd_offset"] == pytest.approx(-2e-3, abs=1e-9)
     assert figures["pd_gain"] == pytest.approx(0.99, rel=1e-7)
     assert figures["pd_curvature"] == pytest.approx(0.05, rel=1e-5)
+
+
+def test_charger_limits_of_the_model_charger():
+    held = np.linspace(1.2, 1.6, 801)
+    error = 1.5 - held
+    largest, transconductance, knee = 150e-6, 2e-3, 0.5e-3
+    current = largest * np.tanh(softplus(error, knee) * transconductance / largest)
+    figures = model.charger_limits(held, current)
+    assert figures["charger_current"] == pytest.approx(largest, rel=1e-3)
+    assert figures["charger_knee"] == pytest.approx(knee, rel=0.02)
+    with pytest.raises(SystemExit, match="never falls"):
+        model.charger_limits(held, np.full(held.size, largest))
+
+
+def test_hold_capacitance_from_its_ac_current():
+    current = 1j * 2 * np.pi * model.HOLD_FREQUENCY * 6e-12
+    assert model.hold_capacitance(current)["hold_capacitance"] == pytest.approx(6e-12)
+
+
+def injection_current(time, charge, plate_time, standing=2e-12):
+    # The plate pushes charge into in, which leaves through the meter against its direction.
+    after = np.clip(time - model.INJECTION_EDGE, 0, None)
+    return standing - np.where(time > model.INJECTION_EDGE, charge / plate_time * np.exp(-after / plate_time), 0.0)
+
+
+def test_injection_of_an_exponential_plate():
+    time = np.arange(0, model.INJECTION_STOP, 5e-12)
+    figures = model.injection(time, injection_current(time, 16e-15, 0.4e-9), 1.0, 1.1)
+    assert figures["injection_capacitance"] == pytest.approx(160e-15, rel=2e-3)
+    assert figures["plate_time"] == pytest.approx(0.4e-9, rel=0.02)
+    with pytest.raises(SystemExit, match="no injected charge"):
+        model.injection(time, -injection_current(time, 16e-15, 0.4e-9, 0.0), 1.0, 1.1)
+
+
+def test_logic_width_of_a_tanh_transfer():
+    vin = np.linspace(0, 1.4, 2801)
+    vout = 3.3 * 0.5 * (1 + np.tanh((vin - 0.6) / 0.02))
+    assert model.logic_width(vin, vout, 3.3)["logic_width"] == pytest.approx(0.02, rel=0.01)
+    # A dip of 0.6 % after the flip, as at -40 C, leaves the width as it is
+    dipped = vout - 3.3 * 0.006 * np.exp(-(((vin - 0.66) / 0.01) ** 2))
+    assert model.logic_width(vin, dipped, 3.3)["logic_width"] == pytest.approx(0.02, rel=0.01)
+    with pytest.raises(SystemExit, match="does not rise"):
+        model.logic_width(vin, vout[::-1], 3.3)
+
+
+def test_bias_resistance_counts_the_shunt():
+    # 1 V at the pin leaves 9.9 uA of the 10 uA in the diode
+    assert model.bias_resistance(1.0)["bias_resistance"] == pytest.approx(1.0 / 9.9e-6)
+
+
+@pytest.mark.filterwarnings("ignore::scipy.optimize.OptimizeWarning")
+def test_servo_time_from_an_exponential_recovery():
+    time = np.arange(0, model.SERVO_STOP, 20e-9)
+    start = model.LEAK_STEP_START
+    shaper = np.where(time > start, 0.17 * np.exp(-(time - start) / 12e-6), 0.0) + 1.5e-3
+    assert model.servo_time(time, shaper, 2.86)["servo_time"] == pytest.approx(2.86 * 12e-6, rel=1e-3)
+    with pytest.raises(SystemExit):
+        model.servo_time(time, np.full(time.size, 1e-3), 2.86)
 
 
 def test_droop_and_reset_from_source_currents():
@@ -135,7 +211,51 @@ def test_channel_peaks_with_its_dc_gain_for_slow_charge():
     assert simulated["shaper_out"][-1] == pytest.approx(expected, rel=1e-3)
 
 
+def test_equations_match_the_linear_channel_for_a_small_pulse():
+    params = {**model.defaults(), "slew_rise": 1e9, "slew_fall": 1e9, "output_resistance": 20.0}
+    time = np.arange(0, 0.6e-6, 0.05e-9)
+    current = model.bench_current(time, 1.6e-15, 20e-9)
+    linear = model.simulate_channel(params, time, current)["shaper_out"]
+    ours = model.integrate_equations(params, time, current, np.zeros(time.size))
+    assert ours.max() == pytest.approx(linear.max(), rel=1e-3)
+
+
+def test_equations_carry_the_injected_charge():
+    params = {**model.defaults(), "slew_rise": 1e9, "slew_fall": 1e9}
+    time = np.arange(0, 0.6e-6, 0.05e-9)
+    pulse = model.integrate_equations(params, time, model.bench_current(time, 16e-15, 20e-9), np.zeros(time.size))
+    plate = 0.1 * (time > 20e-9)
+    injected = model.integrate_equations(params, time, np.zeros(time.size), plate)
+    assert injected.max() == pytest.approx(pulse.max() * params["injection_capacitance"] * 0.1 / 16e-15, rel=0.01)
+
+
+def equation_plot(params, scale):
+    time = np.arange(0, model.EQUATION_STOP, 0.5e-9)
+    fire = 1.2 * np.clip((time - model.EQUATION_INJECTION) / 1e-9, 0, 1)
+    current = model.bench_current(time, model.CHARGE_FC * 1e-15, model.EQUATION_PULSE)
+    plate = 0.1 * 0.5 * (1 + np.tanh((fire - 0.6) / params["logic_width"]))
+    shaper = model.integrate_equations(params, time, current, plate)
+    return {"time": time, "v(shaper_out)": 1.2 + scale * shaper, "v(vref)": np.full(time.size, 1.2),
+            "v(inj_fire)": fire, "v(vdd_logic)": np.full(time.size, 1.2), "v(vinj_lo)": np.full(time.size, 1.0),
+            "v(vinj_hi)": np.full(time.size, 1.1)}
+
+
+def test_equation_errors_of_an_exact_and_a_doubled_run():
+    params = {**model.defaults(), "slew_rise": 1e9, "slew_fall": 1e9}
+    exact = model.equation_errors(params, equation_plot(params, 1.0))
+    assert exact["pulse"] < 0.2 and exact["injection"] < 0.2
+    doubled = model.equation_errors(params, equation_plot(params, 2.0))
+    assert doubled["pulse"] == pytest.approx(100, rel=0.01)
+    assert doubled["injection"] == pytest.approx(100, rel=0.01)
+
+
 # FIGURES
+def test_input_time_with_the_detector():
+    # 200 Ohm against 50 pF and the 160 fF injector is 10.03 ns
+    params = {**model.defaults(), "input_resistance": 200.0, "injection_capacitance": 160e-15}
+    assert model.input_time(params) == pytest.approx(10.032e-9)
+
+
 def test_gain_error_is_absolute():
     assert model.gain_error(10.5, 10.0) == pytest.approx(5.0)
     assert model.gain_error(9.5, 10.0) == pytest.approx(5.0)
@@ -152,9 +272,7 @@ def test_inl_of_a_bump_in_the_middle():
 def test_inl_of_a_compressing_channel():
     charges = np.linspace(1.0, 3.0, 3)
     held = np.array([1.0, 1.9, 2.7])
-    slope, offset = np.polyfit(charges, held, 1)
-    worst = np.abs(held - offset - slope * charges).max()
-    assert model.inl(charges, held) == pytest.approx(worst / 2.7 * 100)
+    # Best line 0.85 q + 0.1667 misses the middle point by 0.0333, 1.23 % of 2.7
     assert model.inl(charges, held) == pytest.approx(100 * 0.1 / 3 / 2.7)
 
 

@@ -115,13 +115,32 @@ def failed(output):
 def test_tester_passes_a_working_channel(tmp_path):
     output = run_harness(tmp_path)
     assert tester.count(output) == 0, output
-    assert "second injection, 8.0 fC, held 85 mV above the baseline" in output
+    assert "second injection, 8.0 fC, mean of 2 readings 85.0 mV above the baseline" in output
+    assert output.count("second injection, reading") == 2
+
+
+def test_tester_averages_its_readings(tmp_path):
+    # Readings 10 mV either side of 85 mV are each 12 % off, and their mean is exact.
+    output = run_harness(tmp_path, TOLERANCE=0.02, WOBBLE_MV=10.0)
+    assert tester.count(output) == 0, output
+    assert "second injection, reading 1, held 95 mV" in output
+    assert "second injection, reading 2, held 75 mV" in output
+    assert "mean of 2 readings 85.0 mV" in output
+
+
+def test_tester_judges_the_mean_at_its_tolerance(tmp_path):
+    # Three readings that alternate 10 mV either side leave the second injection's mean
+    # 3.3 mV low, 3.9 % at 8 fC.
+    output = run_harness(tmp_path, TOLERANCE=0.02, READINGS=3, WOBBLE_MV=10.0)
+    assert "mean of 3 readings" in output
+    assert tester.count(output) >= 1, output
+    assert any("within 2.0 %" in line for line in failed(output)), output
 
 
 def test_tester_counts_a_wrong_expected_value(tmp_path):
     output = run_harness(tmp_path, TESTER_HALF=1.1)
     assert tester.count(output) == 1, output
-    assert failed(output)[0].startswith("FAIL: second injection: held 85 mV above the baseline, expected 170.0 mV")
+    assert failed(output)[0].startswith("FAIL: second injection: mean held 85.0 mV above the baseline, expected 170.0 mV")
 
 
 def test_tester_counts_a_weak_injector(tmp_path):
@@ -157,7 +176,7 @@ def test_tester_counts_the_planted_polarity_fault(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("ready       <= (state_next == READY);", "ready       <= 1'b0;"), "first injection: ready never rose"),
+    (("ready_state <= (state_next == READY);", "ready_state <= 1'b0;"), "first injection: ready never rose"),
     (("pd_hold     <= (state_next == HOLD) || (state_next == READY) || (state_next == DONE);",
       "pd_hold     <= (state_next == HOLD) || (state_next == READY);"), "pd_hold fell while the detector tracks"),
     (("if (!test_sync) begin\n                    state_next = RESET;",

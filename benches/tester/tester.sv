@@ -8,7 +8,9 @@ module tester #(
     parameter real VINJ_FULL      = 1.1,    // vinj_hi with vinj_select high
     parameter real VINJ_HALF      = 1.05,   // vinj_hi with vinj_select low
     parameter int  PULSE_NS       = 5,
-    parameter int  CODE_OFFSET    = 512
+    parameter int  CODE_OFFSET    = 512,
+    parameter real TOLERANCE      = 0.15,   // injection against calibration
+    parameter int  READINGS       = 8       // test-mode sequences averaged for each injection
 ) (
     output logic       clk,
     output logic       rst_n,
@@ -27,12 +29,11 @@ module tester #(
 
     localparam int  PERIOD = 1000;
     localparam int  CODE_FULL = 1023;
-    localparam real TOLERANCE = 0.15;
     localparam real MIN_GAIN_MV_FC = 8.0;
     localparam real MAX_GAIN_MV_FC = 16.0;
     localparam int  BASELINE_BAND_MV = 5;
     localparam int  SEQUENCE_CLOCKS = 60;   // start to ready, 57 clocks in the RTL
-    localparam int  RELEASE_CLOCKS = 4;     // start low to ready low, 3 clocks in the RTL
+    localparam int  RELEASE_CLOCKS = 1;     // start low to ready low, at once in the RTL
     localparam int  EXIT_CLOCKS = 10;       // test low in READY to idle, 5 clocks in the RTL
 
     int  failures = 0;
@@ -118,25 +119,42 @@ module tester #(
         vinj_select = select;
     endtask
 
-    // Raise start, wait for ready and read held half a clock after it rose.
+    // Run READINGS sequences and judge the mean held value, read half a clock after each
+    // rise of ready. The detector holds the baseline's noise with each reading, so one reading
+    // alone spreads by about 3 % rms. The last sequence is left in READY with start high.
     task automatic inject(input string what, output bit served);
-        real charge_fc, expected_mv;
+        real charge_fc, expected_mv, mean_mv;
         int  reading;
         charge_fc = INJECTION_FF * ((vinj_select ? VINJ_FULL : VINJ_HALF) - VINJ_LO);
         expected_mv = calibration_mv * charge_fc / CALIBRATION_FC;
-        wait_ready(1'b0, RELEASE_CLOCKS, served);
-        #240 start = 1'b1;
-        wait_ready(1'b1, SEQUENCE_CLOCKS, served);
-        if (!served) begin
-            fail($sformatf("%s: ready never rose after start", what));
-            return;
+        mean_mv = 0.0;
+        for (int index = 0; index < READINGS; index++) begin
+            if (index > 0) begin
+                tick();
+                #240 start = 1'b0;
+                wait_ready(1'b0, RELEASE_CLOCKS, served);
+                if (!served) begin
+                    fail($sformatf("%s: ready stayed high after start fell", what));
+                    return;
+                end
+                tick(2);
+            end
+            wait_ready(1'b0, RELEASE_CLOCKS, served);
+            #240 start = 1'b1;
+            wait_ready(1'b1, SEQUENCE_CLOCKS, served);
+            if (!served) begin
+                fail($sformatf("%s: ready never rose after start", what));
+                return;
+            end
+            #490 reading = held_mv(what) - baseline_mv;
+            mean_mv += reading / real'(READINGS);
+            $display("tester: %s, reading %0d, held %0d mV above the baseline", what, index + 1, reading);
         end
-        #490 reading = held_mv(what) - baseline_mv;
-        $display("tester: %s, %.1f fC, held %0d mV above the baseline, expected %.1f mV",
-                 what, charge_fc, reading, expected_mv);
-        if (reading > expected_mv * (1.0 + TOLERANCE) || reading < expected_mv * (1.0 - TOLERANCE))
-            fail($sformatf("%s: held %0d mV above the baseline, expected %.1f mV within %0d %%",
-                           what, reading, expected_mv, int'(TOLERANCE * 100)));
+        $display("tester: %s, %.1f fC, mean of %0d readings %.1f mV above the baseline, expected %.1f mV",
+                 what, charge_fc, READINGS, mean_mv, expected_mv);
+        if (mean_mv > expected_mv * (1.0 + TOLERANCE) || mean_mv < expected_mv * (1.0 - TOLERANCE))
+            fail($sformatf("%s: mean held %.1f mV above the baseline, expected %.1f mV within %.1f %%",
+                           what, mean_mv, expected_mv, TOLERANCE * 100));
         tick();
     endtask
 

@@ -8,7 +8,9 @@ module tester_top #(
     parameter real VINJ_FULL      = 1.1,
     parameter real VINJ_HALF      = 1.05,
     parameter int  PULSE_NS       = 5,
-    parameter int  CODE_OFFSET    = 512
+    parameter int  CODE_OFFSET    = 512,
+    parameter real TOLERANCE      = 0.15,
+    parameter int  READINGS       = 8
 ) (
     input  logic [9:0] held_code,       // digitiser, 1 mV a step
     output logic       pd_reset,
@@ -40,7 +42,9 @@ module tester_top #(
         .VINJ_FULL      (VINJ_FULL),
         .VINJ_HALF      (VINJ_HALF),
         .PULSE_NS       (PULSE_NS),
-        .CODE_OFFSET    (CODE_OFFSET)
+        .CODE_OFFSET    (CODE_OFFSET),
+        .TOLERANCE      (TOLERANCE),
+        .READINGS       (READINGS)
     ) bench (
         .clk          (clk),
         .rst_n        (rst_n),

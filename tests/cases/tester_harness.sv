@@ -8,7 +8,10 @@ module tester_harness #(
     parameter real VINJ_HALF   = 1.05,
     parameter real TESTER_FULL = 1.1,       // levels that the tester expects
     parameter real TESTER_HALF = 1.05,
-    parameter int  LIMIT_US    = 400
+    parameter real TOLERANCE   = 0.15,
+    parameter int  READINGS    = 2,
+    parameter real WOBBLE_MV   = 0.0,       // added to odd injections, taken from even ones
+    parameter int  LIMIT_US    = 400 + 140 * (READINGS - 1)
 );
 
     localparam real CALIBRATION_FC = 16.0;
@@ -19,13 +22,16 @@ module tester_harness #(
     wire [9:0] held_code;
     wire       pd_reset, pd_hold, inj_fire, vinj_select, bench_pulse, done;
     real       held = 0.0;                  // mV from vref
+    int        injections = 0;
 
     tester_top #(
         .CALIBRATION_FC (CALIBRATION_FC),
         .INJECTION_FF   (INJECTION_FF),
         .VINJ_LO        (VINJ_LO),
         .VINJ_FULL      (TESTER_FULL),
-        .VINJ_HALF      (TESTER_HALF)
+        .VINJ_HALF      (TESTER_HALF),
+        .TOLERANCE      (TOLERANCE),
+        .READINGS       (READINGS)
     ) dut (
         .held_code   (held_code),
         .pd_reset    (pd_reset),
@@ -53,8 +59,11 @@ module tester_harness #(
     always @(posedge bench_pulse)
         #SETTLE_NS deposit(CALIBRATION_FC);
 
-    always @(posedge inj_fire)
-        #SETTLE_NS deposit(INJECTION_FF * ((vinj_select ? VINJ_FULL : VINJ_HALF) - VINJ_LO));
+    always @(posedge inj_fire) begin
+        injections++;
+        #SETTLE_NS deposit(INJECTION_FF * ((vinj_select ? VINJ_FULL : VINJ_HALF) - VINJ_LO)
+                           + (injections % 2 ? WOBBLE_MV : -WOBBLE_MV) / GAIN_MV_FC);
+    end
 
     // DIGITISER
     int code;
