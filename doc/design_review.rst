@@ -5,7 +5,10 @@ Findings R1 to R12 were raised against the plan and C1 to C4 against the plan an
 cut. They are kept as the plan records them; this repository's history starts with the first
 cut, so it cannot show when each was raised. Findings D1 to D11 were raised against the first
 cut (schematic with estimated wire loads), each with a case run on it at the corners or at
-crossed corners. The table names the fix and the test or run in this project that covers each
+crossed corners. Findings E1 to E12 were raised against the channel with every row of the
+specification met and rgc_core and div_mirror drawn, each with a case of its own (a noisy copy
+of the drift bench, the headroom bench at a crossing, a refit of the model to the tester's raw
+file, the flow). The table names the fix and the test or run in this project that covers each
 finding.
 
 .. list-table::
@@ -78,7 +81,8 @@ finding.
      - Bench inputs applied before ``vdd`` forward-bias the transmission gates' PMOS junctions.
      - minor
      - Analog inputs come with or after ``vdd``; the startup bench ramps them together.
-     - bench ``startup``
+     - bench ``startup`` (inputs with ``vdd``). No bench applies the inputs before ``vdd``, so
+       the failing case itself is not shown; the rule stands in the README and the datasheet
    * - R11
      - The channel bench was costed too low for about 1000 PSP devices.
      - minor
@@ -89,14 +93,15 @@ finding.
      - The input time constant did not match the booster loop's crossover.
      - minor
      - Restated as about 10 ns.
-     - row ``gain``
+     - bench ``model`` prints ``input_time_ns``, the fitted input resistance against the 50 pF
+       and the injector (8.6 ns at tt); no transistor bench measures it directly
    * - C1
      - The peak detector's margin was taken with the charger off, where the loop is slow and
        safe. While charging, the charger's gm is a hundred times larger.
      - serious
      - The charger is a 4:1 mirror of a diode that the OTA drives, so the loop is an integrator
        at ``held`` at every current. The bench draws 0.1 to 65 uA from ``held``.
-     - row ``pd_pm`` (worst of the three currents)
+     - row ``pd_pm`` (worst of the seven currents drawn from ``held``, 0.1 to 65 uA)
    * - C2
      - ``ready`` stayed high for two clocks after a new ``start``, so the tester read the old
        value, and a short ``start`` could be missed while ``ready`` still reported success.
@@ -195,3 +200,94 @@ finding.
      - Measured and printed with no limit. Moving the input stage's reference off ``vdd`` would
        change the architecture, which needs its own review, so it is not changed.
      - bench ``supply`` (``step_fc_per_mv``, printed at tt), ``doc/design_notes.md``
+   * - E1
+     - ``ready`` fell on the third clock edge after ``start`` fell. The bench dropped ``start``
+       0.35 us after an edge (2.65 us); just after an edge the release took 3 us and clock-to-q.
+     - serious
+     - A set-only flop clocked by the fall of ``start`` gates ``ready`` off at once. It is held
+       clear while READY is not decoded, so a ``start`` raised again before the state machine
+       leaves READY cannot raise ``ready`` again.
+     - sequencer testbench (``start`` falling 1, 2, 500 and 999 ns after an edge, ``ready``
+       low within 50 ns, and ``start`` low and high again within READY); row ``handshake``
+       (bench ``channel``, ``start`` falling 2 ns after an edge); ``tests/test_sequencer.py``
+       (the old release fails the testbench)
+   * - E2
+     - The ``in`` source had 26.8 mV of saturation margin at ff, 85 C, 3.0 V with wcs passives
+       (extracted core).
+     - serious
+     - MS at W/L 48 (48 um / 1 um) with MPR, MPF and MPC scaled alike; RS kept; rgc_core
+       redrawn. 125.7 mV at that crossing; ENC rose by about 60 e- at tt.
+     - row ``headroom`` at every corner; crossing runs in ``doc/design_notes.md``
+       (``make crossings``)
+   * - E3
+     - rgc_core's own bench carried a stale copy of the bias replica and of the shaper input,
+       so M1 ran at 12 to 13 uA.
+     - serious
+     - The bench includes the real ``bias`` and ``shaper`` netlists; M1 runs at 10.45 uA at tt.
+       No other bench carries a copy of a cell.
+     - row ``rgc_loop`` (``signoff/rgc_core.toml``)
+   * - E4
+     - Both normal-mode events of the channel bench were 16 fC, so a reset that failed still
+       passed ``function``.
+     - minor
+     - The first event carries 32 fC; a reset that fails leaves the second reading about twice
+       its charge, outside 8 to 16 mV/fC.
+     - rows ``function`` and ``function_typical`` (bench ``channel``)
+   * - E5
+     - The model read the tester's injections 6 to 7 % high: its plate moved 0.1 V in about
+       0.1 ns onto the 50 pF input, where reltol 1e-4 accepts several fC.
+     - serious
+     - The plate has a node of its own with ``plate_time`` (fitted, 0.39 ns at tt), the model
+       decks run at reltol 1e-6, the tester judges the model at 2 %, and the model bench
+       compares the compiled model with its own equations integrated in Python.
+     - row ``sequencer_bench`` (tester at 2 % around the model); row ``model_equations`` (1 %)
+   * - E6
+     - Nine of the model's 30 parameters kept their defaults, and the shaper's gain was one
+       straight line, so INL was met by construction.
+     - serious
+     - Every parameter now comes from a block bench at its corner and ``easel.model`` fails
+       when one does not. The shaper's curvature comes from its DC sweep. The transistor INL
+       at tt is a make target.
+     - rows ``model_gain``, ``inl`` and ``model_equations``; ``make transistor-inl``
+       (``doc/design_notes.md``)
+   * - E7
+     - With the shaper's noise on the baseline the detector held 9 to 12 mV more after 2 to
+       50 us of tracking; one test-mode reading spreads by about 3 % rms.
+     - serious for the product
+     - A noisy drift case from a seeded record sized from ``.noise``; the datasheet gives the
+       held noise and the spread of one reading; the tester averages eight readings.
+     - row ``drift_noise_applied`` (bench ``pd_drift_noise`` prints the held rise);
+       ``tests/test_tester.py`` (averaging)
+   * - E8
+     - Review rows whose test did not show them: R12, C1 and R10.
+     - minor
+     - R12 has a printed figure, C1's row text names the seven currents, and R10 says what is
+       not shown.
+     - this table
+   * - E9
+     - Tests that restated the code under test.
+     - minor
+     - The INL case has a hand value only, the sequencer test also runs two broken copies of
+       the RTL that must fail, the tester harness averages readings with a known spread, and
+       the ENC tests integrate textbook noise bandwidths.
+     - ``tests/test_model.py``, ``tests/test_sequencer.py``, ``tests/test_tester.py``,
+       ``tests/test_enc.py``
+   * - E10
+     - The flow's hold slack (0.097 ns) was its repair margin less routing.
+     - minor
+     - ``HOLD_SLACK_MARGIN`` of 0.2 ns.
+     - row ``flow_hold`` (0.2014 ns)
+   * - E11
+     - The shot resistor's ``temp=27`` made the thermal noise of 54 C in ngspice-45.
+     - minor
+     - ``temp=0``, which gives 27 C at every circuit temperature, so 4kT/R is 2qI.
+     - ``tests/test_shot_noise.py`` (the bench's own line at -40, 27 and 85 C, and the
+       ``temp=27`` case reading 4.4 % high)
+   * - E12
+     - A newcomer found no set-up section, a wrong path to the table, no figures for the drawn
+       blocks and ``make`` writing ``/.xschem`` with an empty HOME.
+     - minor
+     - A set-up section with the variables and defaults, the table's path, the drawn blocks'
+       rows, the meaning of an empty pending list, xschem's home in ``build/``, and the state
+       table mended.
+     - README; ``bash .ci/run`` with an empty HOME

@@ -9,7 +9,7 @@ production tester check every die.
 
 ```
  detector ─► in ─[rgc_core: M1 common gate, MB booster, R_B]─► outp ─[shaper, K ≈ 2.9]─► shaper_out ─[peak_detector]─► held
-  50 pF      ▲                                 R_T 600k │  ▲                  │  5 pF                           6 pF + 5 pF
+  50 pF      ▲                                 R_T 600k │  ▲                  │  5 pF                           12.8 pF + 5 pF
   100 nA     │                            div_mirror ◄──┘  └── servo_ota ◄────┘ (against vref)
              injector 160 fF ◄── level shifters ◄── tm_sequencer (1.2 V) ◄── clk rst_n test start pd_reset_ext
              bias (10 uA in) ──► fixed mirror current, in source, cascode and block currents
@@ -17,8 +17,10 @@ production tester check every die.
 
 The cells are xschem schematics in `cells/`, the channel above them is SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised with Yosys onto the kit's standard cells and run
-as transistors in the channel benches. The input core (rgc_core) and the diverting mirror
-(div_mirror) are drawn in Magic Tcl in `layout/`. `model/` holds the channel's Verilog-A model,
+as transistors in the channel benches. The input core (rgc_core), the diverting mirror
+(div_mirror), the shaper, the peak detector and the injector are drawn in Magic Tcl in
+`layout/`, with helpers shared in `layout/devices.tcl`; the servo OTA, the bias block and the
+level shifters are simulated from their schematics with estimated wire loads. `model/` holds the channel's Verilog-A model,
 which OpenVAF compiles and `easel/model.py` fits to the blocks at each corner. The production
 tester's program (`benches/tester/`) runs with the sequencer RTL in ngspice's d_cosim around the
 model or the transistors (`doc/tester_bench.md`), and `flow/` holds the sequencer's settings for
@@ -49,62 +51,91 @@ range is −40 to 85 °C.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone of commit 248228d on 2026-12-24, with an empty
-HOME on 8 cores, at the four corners of the specification (tt_27C_3v3, ss_m40C_3v0, ff_85C_3v6,
-sf_m40C_3v6). It ended with SIGNOFF PASS for all three configurations and took 20.5 minutes. In
-that run rgc_core and div_mirror were simulated as extracted from their layouts and every other
-block from its schematic netlist with estimated wire loads, so every row that uses the input
-core saw the extracted core. signoff prints "met on the schematic" for these rows because the
-other blocks are not drawn. The model rows are the fitted Verilog-A model, and the logic rows
-the sequencer's RTL and the stock OpenROAD flow. The table is signoff's `spec/table.md` from
-that run, copied unchanged. `doc/datasheet.md` gives the same figures with their views, the
-main curves and the open points.
+Figures from one `bash .ci/run` in a clean clone of commit 4bc2ccf on 2026-12-24, with an
+empty HOME on 8 cores, at the four corners of the specification (tt_27C_3v3, ss_m40C_3v0,
+ff_85C_3v6, sf_m40C_3v6). It ended with SIGNOFF PASS for all six configurations and took
+22.6 minutes. In that run rgc_core, div_mirror, the shaper, the peak detector and the
+injector were simulated as extracted from their layouts, and the servo OTA, the bias block and
+the level shifters from their schematic netlists with estimated wire loads. signoff prints "met
+on the schematic" for the rows that use those three blocks. The model rows are the fitted
+Verilog-A model, and the logic rows the sequencer's RTL and the stock OpenROAD flow. The table
+is signoff's `build/signoff/easel/spec/table.md` from that run, copied unchanged.
+`doc/datasheet.md` gives the same figures with their views, the main curves and the open
+points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC, 50 pF and 100 nA detector, shaper output, from .noise with the input core extracted once drawn | at most 5000 | 3243.6 | e- | ff_85C_3v6 | 2524.5 | 3243.6 | met on the schematic |
-| ENC at typical after extraction (stretch) | at most 3500 | 3025.2 | e- | tt_27C_3v3 | 3025.2 | 3025.2 | met on the schematic (stretch) |
-| charge gain at the shaper peak, bench detector pulse, transistors | at least 8, at most 16 | 10.379 | mV/fC | ff_85C_3v6 | 10.379 | 11.615 | met on the schematic |
-| peaking time, from the start of the current pulse to the shaper maximum | at least 90, at most 110 | 100.14 | ns | tt_27C_3v3 | 100.14 | 100.14 | met on the schematic |
-| shaper baseline shift for a detector leakage step from 0 to 500 nA | at most 10 | 0.39471 | mV | ss_m40C_3v0 | 0.26546 | 0.39471 | met on the schematic |
-| charge gain change for the same leakage step | at most 5 | 0.12315 | % | ff_85C_3v6 | 0.051439 | 0.12315 | met on the schematic |
-| internal 16 fC injection against 16 fC from the bench source, at the shaper peak, with mismatch | at most 15 | 10.511 | % | ss_m40C_3v0 sample 8 | 0.25553 | 10.511 | met on the schematic |
-| held peak droop from 200 mV over 2 us, schematic | at most 2 | 0.002 | mV | ff_85C_3v6 | 0.002 | 0.002 | met on the schematic |
-| baseline servo loop phase margin, shaper inside the loop | at least 60 | 81.76 | deg | sf_m40C_3v6 | 81.76 | 82.14 | met on the schematic |
-| regulated-cascode booster loop phase margin, worst of 20 pF and 50 pF at the input | at least 45 | 70.5 | deg | sf_m40C_3v6 | 70.5 | 78.77 | met on the schematic |
-| shaper amplifier loop phase margin in the Sallen-Key network, 5 pF load | at least 45 | 81.65 | deg | ff_85C_3v6 | 81.65 | 83.25 | met on the schematic |
-| peak detector loop phase margin while tracking, hold capacitor and 5 pF load | at least 45 | 47.68 | deg | sf_m40C_3v6 | 47.68 | 50.97 | met on the schematic |
-| from the supplies reaching their level to the shaper baseline staying within 5 mV of its final value | at most 200 | 138.49 | us | ss_m40C_3v0 | 102.87 | 138.49 | met on the schematic |
-| whole channel with its logic: held peak per charge for a 16 fC detector pulse, typical | at least 8, at most 16 | 11.02 | mV/fC | tt_27C_3v3 | 11.02 | 11.02 | met on the schematic |
-| whole channel with its logic: held peak per charge for a 16 fC detector pulse | at least 8, at most 16 | 10.404 | mV/fC | ff_85C_3v6 | 10.404 | 11.705 | met on the schematic |
-| test mode run by the sequencer: held value at ready against the detector pulse's | at most 15 | 10.118 | % | ss_m40C_3v0 | 0.13363 | 10.118 | met on the schematic |
-| power on both supplies together, idle with the clock running | at most 3.5 | 1.8769 | mW | tt_27C_3v3 | 1.8769 | 1.8769 | met on the schematic |
-| Verilog-A model charge gain against transistors | at most 5 | 1.383 | % | ff_85C_3v6 | 1.2234 | 1.383 | met on the schematic |
-| peak-held INL from 10,000 to 200,000 electrons, on the model (stretch) | at most 1 | 0.07035 | % | sf_m40C_3v6 | 0.012237 | 0.07035 | met on the schematic (stretch) |
+| ENC, 50 pF and 100 nA detector, shaper output, from .noise with the input core extracted once drawn | at most 5000 | 3337.3 | e- | ff_85C_3v6 | 2592.3 | 3337.3 | met on the schematic |
+| ENC at typical after extraction (stretch) | at most 3500 | 3101.9 | e- | tt_27C_3v3 | 3101.9 | 3101.9 | met on the schematic (stretch) |
+| charge gain at the shaper peak, bench detector pulse, transistors | at least 8, at most 16 | 10.391 | mV/fC | ff_85C_3v6 | 10.391 | 11.673 | met on the schematic |
+| peaking time, from the start of the current pulse to the shaper maximum | at least 90, at most 110 | 98.452 | ns | tt_27C_3v3 | 98.452 | 98.452 | met on the schematic |
+| shaper baseline shift for a detector leakage step from 0 to 500 nA | at most 10 | 0.40089 | mV | ss_m40C_3v0 | 0.2687 | 0.40089 | met on the schematic |
+| charge gain change for the same leakage step | at most 5 | 0.12199 | % | tt_27C_3v3 | 0.053346 | 0.12199 | met on the schematic |
+| internal 16 fC injection against 16 fC from the bench source, at the shaper peak, with mismatch | at most 15 | 10.077 | % | ss_m40C_3v0 sample 2 | 0.0061683 | 10.077 | met on the schematic |
+| held peak droop from 200 mV over 2 us, schematic | at most 2 | 0.001 | mV | ff_85C_3v6 | 0.001 | 0.001 | met |
+| baseline servo loop phase margin, shaper inside the loop | at least 60 | 81.74 | deg | sf_m40C_3v6 | 81.74 | 82.11 | met on the schematic |
+| regulated-cascode booster loop phase margin, worst of 20 pF and 50 pF at the input | at least 45 | 70.07 | deg | sf_m40C_3v6 | 70.07 | 78.41 | met on the schematic |
+| shaper amplifier loop phase margin in the Sallen-Key network, 5 pF load | at least 45 | 82.76 | deg | ff_85C_3v6 | 82.76 | 84.42 | met on the schematic |
+| peak detector loop phase margin while tracking, hold capacitor and 5 pF load | at least 45 | 57.46 | deg | sf_m40C_3v6 | 57.46 | 60.48 | met on the schematic |
+| from the supplies reaching their level to the shaper baseline staying within 5 mV of its final value | at most 200 | 141.33 | us | ss_m40C_3v0 | 103.76 | 141.33 | met on the schematic |
+| whole channel with its logic: held peak per charge for a 16 fC detector pulse, typical | at least 8, at most 16 | 10.953 | mV/fC | tt_27C_3v3 | 10.953 | 10.953 | met on the schematic |
+| whole channel with its logic: held peak per charge for a 16 fC detector pulse | at least 8, at most 16 | 10.342 | mV/fC | ff_85C_3v6 | 10.342 | 11.656 | met on the schematic |
+| test mode run by the sequencer: held value at ready against the detector pulse's | at most 15 | 10.107 | % | ff_85C_3v6 | 0.097812 | 10.107 | met on the schematic |
+| power on both supplies together, idle with the clock running | at most 3.5 | 1.8791 | mW | tt_27C_3v3 | 1.8791 | 1.8791 | met on the schematic |
+| Verilog-A model charge gain against transistors | at most 5 | 0.49801 | % | tt_27C_3v3 | 0.3798 | 0.49801 | met on the schematic |
+| peak-held INL from 10,000 to 200,000 electrons, on the model (stretch) | at most 1 | 0.064357 | % | sf_m40C_3v6 | 0.03141 | 0.064357 | met on the schematic (stretch) |
 | self-checking test-mode bench, sequencer in d_cosim around the model | at most 0 | 0 |  | tt_27C_3v3 | 0 | 0 | met on the schematic |
 | Icarus reset test, outputs that stay unknown after reset | at most 0 | 0 |  | tt_27C_3v3 | 0 | 0 | met |
 | stock OpenROAD flow: router, antenna and DRC violations of the sequencer | at most 0 | 0 |  | tt_27C_3v3 | 0 | 0 | met |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | 599.38 | ns | tt_27C_3v3 | 599.38 | 599.38 | met |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.0971 | ns | tt_27C_3v3 | 0.0971 | 0.0971 | met |
-| ready low after start falls, four-phase handshake with the tester (two synchroniser clocks and one state clock) | at most 3 | 2.6508 | us | ss_m40C_3v0 | 2.6503 | 2.6508 | met on the schematic |
-| pd_reset_ext to pd_reset in normal mode, a 500 ns pulse between clock edges, through gating only | at most 50 | 1.1359 | ns | ss_m40C_3v0 | 0.79332 | 1.1359 | met on the schematic |
-| held change over 50 us of tracking a still baseline, peak detector alone (12 % test-mode error at ff leaves 2.4 % of 150 mV) | at most 3.5 | 3.091 | mV | ff_85C_3v6 | 0.047 | 3.091 | met on the schematic |
-| least saturation margin of the in source and the peak detector's bias devices, front end at rest, from a transient | at least 100 | 106.32 | mV | ss_m40C_3v0 | 106.32 | 159.93 | met on the schematic |
-| charge gain of the fitted Verilog-A model at the shaper peak, 16 fC bench pulse | at least 8, at most 16 | 10.223 | mV/fC | ff_85C_3v6 | 10.223 | 11.461 | met on the schematic |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.2014 | ns | tt_27C_3v3 | 0.2014 | 0.2014 | met |
+| ready low after start falls, four-phase handshake with the tester, start falling 2 ns after a clock edge | at most 3 | 0.00083646 | us | ss_m40C_3v0 | 0.00032702 | 0.00083646 | met on the schematic |
+| pd_reset_ext to pd_reset in normal mode, a 500 ns pulse between clock edges, through gating only | at most 50 | 1.136 | ns | ss_m40C_3v0 | 0.79511 | 1.136 | met on the schematic |
+| held change over 50 us of tracking a still baseline, peak detector alone (12 % test-mode error at ff leaves 2.4 % of 150 mV) | at most 3.5 | 2.514 | mV | ff_85C_3v6 | 0.076 | 2.514 | met |
+| rms of the noisy baseline that the detector tracked, against the shaper output noise from .noise (its held rise is printed) | at least 0.98, at most 1.02 | 0.99998 |  | sf_m40C_3v6 | 0.99998 | 0.99999 | met on the schematic |
+| least saturation margin of the in source and the peak detector's bias devices, front end at rest, from a transient | at least 100 | 137.92 | mV | ss_m40C_3v0 | 137.92 | 233.56 | met on the schematic |
+| compiled Verilog-A model against its own equations integrated in Python, shaper peak of a 16 fC bench pulse and of a 16 fC injection, worst of the two | at most 1 | 0.0051739 | % | sf_m40C_3v6 | 0.0014048 | 0.0051739 | met on the schematic |
+| charge gain of the fitted Verilog-A model at the shaper peak, 16 fC bench pulse | at least 8, at most 16 | 10.329 | mV/fC | ff_85C_3v6 | 10.329 | 11.617 | met on the schematic |
 | failed checks of the tester's sequence with the sequencer in d_cosim around the transistor front end | at most 0 | 0 |  | tt_27C_3v3 | 0 | 0 | met on the schematic |
-| charge gain in the supply-step bench, the scale of its step_fc_per_mv | at least 8, at most 16 | 10.974 | mV/fC | tt_27C_3v3 | 10.974 | 10.974 | met on the schematic |
+| charge gain in the supply-step bench, the scale of its step_fc_per_mv | at least 8, at most 16 | 10.994 | mV/fC | tt_27C_3v3 | 10.994 | 10.994 | met on the schematic |
 
-The drawn blocks have configurations of their own, `signoff/rgc_core.toml` and
-`signoff/div_mirror.toml`, which passed in the same run: DRC clean, LVS matched, and one row
-each on the extracted block (booster loop margin and mirror error). Their layouts are drawn by
-`layout/rgc_core.tcl` and `layout/div_mirror.tcl`.
+Each drawn block has a configuration of its own, which passed in the same run with DRC clean,
+LVS matched and one row on the extracted block at the four corners:
+
+| Configuration | Layout | Own row | Limit | Worst |
+|---|---|---|---|---|
+| `signoff/rgc_core.toml` | `layout/rgc_core.tcl` | booster loop margin, 20 and 50 pF | at least 45 deg | 70.3 deg |
+| `signoff/div_mirror.toml` | `layout/div_mirror.tcl` | mirror output against input | at most 2 % | 0.113 % |
+| `signoff/shaper.toml` | `layout/shaper.tcl` | amplifier loop margin in the Sallen-Key network, 5 pF load | at least 45 deg | 83.0 deg |
+| `signoff/peak_detector.toml` | `layout/peak_detector.tcl` | droop from 200 mV over 2 us | at most 2 mV | 0.001 mV |
+| `signoff/injector.toml` | `layout/injector.tcl` | charge for a 100 mV step into a held `inj`, against 16 fC | at most 12 % | 9.92 % |
+
+## Set-up
+
+The project runs on a Debian machine with the IHP SG13G2 kit and the open-source tools that
+`.ci/run` expects on the path: ngspice, xschem, Yosys (with `read_slang`), Icarus Verilog
+(`iverilog`, `vvp`), Magic, KLayout, netgen, OpenVAF, OpenROAD with the OpenROAD flow scripts,
+and `signoff`. `.ci/run` installs make, patch and rsync from Debian and numpy, scipy and pytest
+from PyPI, and fails at once when any other tool is missing. Python is 3.11.
+
+| Variable | Default | Use |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the kit, under `$PDK_ROOT/ihp-sg13g2` |
+| `FLOW_HOME` | `/opt/orfs/flow` | the OpenROAD flow scripts' `flow` folder, with its `Makefile` |
+| `PYTHON_EXE` | `/opt/eda/bin/python3` | a Python that imports the `klayout` module, for the GDS fix-up and the layout plots |
+
+`make` writes only under `build/`, `doc/` (the plot targets) and the Python packages' install
+folder. xschem keeps its settings under `build/xschem-home`, so an empty or read-only `HOME`
+is fine.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines
 and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, the list of rows and
-parts not met or not built yet, which CI prints.
+parts not met or not built yet, which CI prints. An empty `signoff/pending` means that nothing
+is open. Each run leaves signoff's table of rows in `build/signoff/NAME/spec/table.md` (NAME is
+the configuration, for example `easel`).
 
 ## Commands
 
@@ -129,6 +160,8 @@ Other targets:
 | `make model` | compiles `model/easel_channel.va` with OpenVAF into `build/model/` |
 | `make flow` | runs the stock OpenROAD flow on the sequencer into `build/flow/`, with its DRC, antenna and timing checks (about 3 minutes) |
 | `make layout-plots` | writes the layout PNGs of the drawn blocks into `doc/` |
+| `make transistor-inl` | runs the model bench's INL sweep on the transistor front end at tt (about 5 minutes), outside CI |
+| `make crossings` | runs the short benches at the crossings of the specification's ranges (`runs/crossings.toml`), outside CI |
 | `make datasheet-plots DATASHEET_RUN=build/signoff/easel` | writes the datasheet's curves into `doc/plots/` from one run of `signoff run signoff/easel.toml` |
 
 Run the tests as CI does (build, unit tests, `signoff run` on every configuration in
@@ -139,13 +172,13 @@ make check
 ```
 
 Both install the Python packages they use (numpy, scipy, pytest). `bash .ci/run` also installs
-the Debian packages and then calls `make check`, which runs the three configurations side by
-side, the drawn blocks' at a lower priority. The four whole-channel transients (one a corner,
-about 14 minutes each in the run above) are the critical path, so `signoff/easel.toml`
-runs with a worker for each of its runs, every run starts at once, and its command benches run
-at a lower priority than its decks. The run above took 20.5 minutes; three runs before these
-changes took 26 to 32 minutes (doc/design_notes.md).
-Four planted faults are caught on short rows: the servo's inputs swapped (row `gain`),
-the sequencer's reset polarity (row `sequencer_bench`, the tester bench), a shaper resistor
-drawn at twice its width (row `model_charge_gain`) and a missing via in one mirror unit (LVS of
-div_mirror).
+the Debian packages and then calls `make check`, which runs the six configurations side by
+side, the drawn blocks' at a lower priority. The four whole-channel transients (one a corner)
+are the critical path, so `signoff/easel.toml` runs with a worker for each of its runs, every
+run starts at once, and its command benches run at a lower priority than its decks. The run
+above took 22.6 minutes (doc/design_notes.md).
+
+Four planted faults are caught on short rows: the servo's inputs swapped (row `gain`), the
+sequencer's reset polarity (row `sequencer_bench`, the tester bench), a shaper resistor drawn at
+twice its width in the schematic and the layout (row `model_charge_gain`) and a missing via in
+one mirror unit (LVS of div_mirror).

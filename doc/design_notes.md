@@ -421,12 +421,42 @@ tester, reset and flow benches were not run at the crossings. Misses:
   resistor, and the run did not separate how much of the 83 mV comes from its wcs value and how
   much from the other resistors. The mend would lower RS again (with its replicas in `bias`),
   which changes the drawn rgc_core and raises ENC, as the note "In source margin at ff" found.
-  It is listed here and in the datasheet's open points, not mended.
+  It was listed then and is mended since (note "In source margin at ff, 3.0 V with wcs
+  passives" below).
 - `peaking` reads 110.45 ns at fs_85C_3v0 and 110.001 ns at ff_85C_3v6 with wcs, against 90 to
   110 ns. The specification sets the peaking time at tt only, because with no trim the
   corners move it; it is printed here for the record.
 - `pd_pm` is 45.9 deg at ss_m40C_3v0 with bcs passives, 200 nA of charger current: met, by
   less than the 47.7 deg of the CI corners.
+
+### Crossed corners with every drawn block
+
+We ran the short benches and the whole channel once more at the crossings, outside CI, on
+2026-12-24, with `make crossings`-style `signoff sim` runs of `runs/crossings.toml`. The input
+core, the diverting mirror, the shaper, the peak detector and the injector were extracted, the
+`in` source at W/L 48 and the detector mended. This round adds ff_85C_3v0 with wcs passives, the
+crossing of the `in` source's margin. The detector's own benches at the crossings are in the note
+"Peak detector margin against pedestal", and the `in` source's margin in "In source margin at
+ff, 3.0 V with wcs passives".
+
+| Bench | ff_85C_3v0 | ff_85C_3v0, wcs | fs_85C_3v0 | ss_m40C_3v0, bcs | ff_85C_3v6, wcs |
+|---|---|---|---|---|---|
+| gain (mV/fC), peak (ns) | 10.14, 99.8 | 10.75, **111.8** | 10.28, 108.9 | 10.91, **89.2** | 10.95, 108.0 |
+| noise, ENC (e-) | 3496 | 3434 | 3563 | 2841 | 3272 |
+| leak, baseline (mV), gain (%) | 0.27, 0.20 | 0.38, 0.49 | 0.32, 0.09 | 0.29, 0.16 | 0.38, 0.59 |
+| inject, worst of 10 samples (%) | 9.92 | 10.21 | 0.27 | 9.96 | 10.21 |
+| servo margin (deg) | 82.3 | 82.2 | 82.3 | 82.2 | 82.1 |
+| rgc margin, worst of 20 and 50 pF (deg) | 80.7 | 77.4 | 80.1 | 76.6 | 74.8 |
+| shaper margin (deg) | 83.0 | 84.0 | 83.8 | 82.8 | 83.7 |
+| startup (us) | 98.9 | 151.7 | 124.5 | 91.7 | 156.6 |
+| supply step (fC per mV) | -47.5 | -47.6 | -47.4 | -45.7 | -47.9 |
+| channel: held (mV/fC), test-mode error (%) | 10.09, 10.12 | 10.62, 9.69 | 10.22, 0.22 | 10.92, 10.10 | 10.82, 9.78 |
+| channel: power (mW), reset delay (ns) | 1.79, 0.91 | 1.68, 0.92 | 1.67, 0.99 | 1.50, 1.12 | 2.24, 0.80 |
+
+Every row held at every crossing but the peaking time, which read 111.8 ns at ff_85C_3v0 with
+wcs passives and 89.2 ns at ss_m40C_3v0 with bcs passives against 90 to 110 ns. The
+specification sets the peaking time at typical only, because with no trim the RC corners move
+it; it is recorded here. The handshake released within 1 ns everywhere.
 
 ## Tester bench without an operating point
 
@@ -452,22 +482,247 @@ delay stays at 1 ns. The bench accepts a reversal shorter than the 20 ns step li
 tester reads `held` at least 400 ns after the last change of a logic output, and fails on a
 longer one.
 
+## Handshake release through the synchroniser
+
+`ready` fell on the third clock edge after `start` fell: two synchroniser flops and the state
+register. The channel bench dropped `start` 0.35 us after an edge, so the row read 2.65 us at
+every corner, but with `start` falling just after an edge the release takes 3 us plus
+clock-to-q, over the 3 us row. A `ready` gated by `start` alone would rise again if the tester
+raised `start` early, while the state machine still sat in READY. We added a set-only flop
+clocked by the fall of `start` and held clear while READY is not decoded; `ready` is the READY
+decode gated by it. In the sequencer testbench `ready` falls within 50 ns of `start` at 1, 2,
+500 and 999 ns after an edge, and stays low when `start` rises again within READY. In
+`signoff sim` of bench `channel` at tt (2026-12-24, `start` falling 2 ns after an edge) the
+release took 0.49 ns. The figure is far below what signoff expects of a row in us, so the bench
+lists it in `as_printed`.
+
+## In source margin at ff, 3.0 V with wcs passives
+
+Bench `headroom` at the crossing ff, 85 C, 3.0 V with wcs passives read 26.8 mV of saturation
+margin for MS (extracted core). The booster's V_SG, which is MS's V_SD less the drop across RS,
+is smallest there. Cutting RS again would cost ENC, so we lowered MS's V_DSAT: W/L went from 8
+(16 um / 2 um) to 48 (48 um / 1 um), and the replicas MPR, MPF and MPC in `bias` were scaled
+alike, so every mirrored current stays. rgc_core was redrawn with MS as six 8 um fingers and
+passed DRC and LVS at once. In scratch copies of the headroom deck at that crossing, W/L 16
+gave 76.6 mV (32 um / 2 um) and 81.0 mV (16 um / 1 um), W/L 32 gave 112.4 mV and W/L 48
+125.3 mV. ENC rose by about 60 e- at tt (3083
+e- in `signoff sim` of bench `noise`, extracted core, with the shot resistor mended below).
+
+| Corner | MS margin (mV), W/L 48 |
+|---|---|
+| tt_27C_3v3 | 305.5 |
+| ss_m40C_3v0 | 391.5 |
+| ff_85C_3v6 | 228.4 |
+| sf_m40C_3v6 | 369.3 |
+| ff_85C_3v0, wcs | 125.7 |
+| ff_85C_3v0 | 205.1 |
+| fs_85C_3v0 | 236.5 |
+| ss_m40C_3v0, bcs | 464.0 |
+| ff_85C_3v6, wcs | 146.3 |
+
+These are `signoff sim` runs of bench `headroom` of 2026-12-24 with the extracted core, before
+the peak detector's mend of this round.
+
+## rgc_core's loop bench on stale copies
+
+The booster loop bench of `signoff/rgc_core.toml` carried its own copy of the bias replica (RS
+at 37.67 um) and of the shaper input (R2 at 180 kOhm). Both had moved since, so M1 ran at 12 to
+13 uA and the drawn block's only row was taken off its operating point. The deck now includes
+the real `bias` and `shaper` netlists, copied from `build/netlist` by `easel/rgc_loop.py`. M1
+runs at 10.45 uA at tt and the margin reads 75.7 deg (`signoff sim`, extracted rgc_core). No
+other bench carries a copy of a cell.
+
+## Model reads injections high
+
+The model read the tester's two injections 6 % above its own calibration pulse (181 mV against
+171 mV) where the transistors read within 1 %. A refit of the model's impulse response to the
+tester's raw file gave 16.16 fC for the bench pulse and 17.0 fC for the injections. The
+model's plate followed a 0.05 V tanh of `inj_fire`, so it moved 0.1 V in about 0.1 ns onto
+`in`, a 50 pF node at 2.55 V, where reltol 1e-4 accepts 255 uV (12.8 fC) per Newton check.
+The plate now has a node of its own that follows the logic with `plate_time`, fitted from the
+injector's own charge edge (0.39 ns at tt), and the model decks run at reltol 1e-6. Bench
+`tester` at tt (`signoff sim`, 2026-12-24), each injection the mean of eight readings:
+
+| Model deck | calibration (mV) | 16 fC expected, read (mV) | 8 fC expected, read (mV) |
+|---|---|---|---|
+| plate node, reltol 1e-4 | 172 | 172.0, 172.0 | 86.0, 84.0 (-2.3 %) |
+| plate node, reltol 1e-6 | 170 | 170.0, 171.0 (+0.6 %) | 85.0, 84.0 (-1.2 %) |
+
+The tester now judges the model at 2 % and the transistors at the specification's 15 %. The
+model bench runs the compiled model on one 16 fC pulse and one 16 fC injection and compares
+their shaper peaks with the model's own equations integrated in Python (row
+`model_equations`, 1 %): 0.0034 % and 0.0038 % at tt. The same comparison with the deck at
+reltol 1e-4 read 0.0018 % and 0.0041 %, so with the plate node in place the tolerance no longer
+moves the shaper peak. The 1 mV digitiser of the tester bench sets the rest.
+
+## Model parameters from block benches
+
+Nine of the model's 30 parameters kept their defaults. Each now comes from a block bench at
+the corner, and `easel.model` stops when one does not:
+
+| Parameter | Bench | tt value |
+|---|---|---|
+| `resistor_ratio` | joins the linear fit of the 4 fC pulse | 2.88 |
+| `output_resistance` | shaper alone, current forced into its output | 4.31 kOhm |
+| `servo_time` | front end, leakage step from 100 to 200 nA, exponential recovery times the shaper gain | 35.0 us |
+| `charger_current`, `charger_knee` | detector alone, held swept through the charger's turn-off | 148.5 uA, 0.29 mV |
+| `hold_capacitance` | detector alone in hold, AC current of the held node | 6.04 pF |
+| `injection_capacitance`, `plate_time` | injector and level shifter, charge into a held input | 160.8 fF, 0.39 ns |
+| `logic_width` | level shifter, DC transfer | 0.19 mV |
+| `bias_resistance` | front end, `ibias` at rest | 92.7 kOhm |
+| `shaper_curvature` (new) | shaper alone, DC transfer over the signal range | 3.1e-4 /V |
+
+The shaper's closed-loop output resistance (1/(g_m beta)) with the 5 pF load is the OTA's
+dominant closed-loop pole, so the fit of the linear time constants gives `amplifier_time` only
+the rest (1.8 ns at tt). The level shifter is regenerative, so its DC transfer switches within
+one 0.5 mV step of the sweep; the model's logic pins are that sharp, and the model runs did not
+stall on them. The shaper's curvature is small, so INL stays small on the model (0.060 % at
+tt) and on the transistors: `make transistor-inl` (`signoff sim` of `runs/transistor_inl.toml`
+at tt, 2026-12-24, extracted rgc_core, div_mirror, shaper and injector) read 0.094 %, with
+14.84 mV at 10,000 e- and 347.79 mV at 200,000 e-.
+
+## Detector holding the baseline's noise
+
+The drift bench drove the detector from a still baseline. Devices are silent in a transient, so
+bench `pd_drift_noise` runs the noise bench's `.noise` at `shaper_out`, makes a seeded record of
+50.5 us with that spectrum (2 ns samples, scaled to the spectrum's own rms) and lets the
+detector track it after a reset. At ff_85C_3v6 (`signoff sim`, 2026-12-24, before this round's
+detector mend) the shaper noise is 5.60 mV rms and `held` rose 15.8 mV in 2 us and 17.7 mV in
+50 us of tracking, about three sigma. One record gives one draw of the maximum, so the figure
+moves with the seed. A test-mode reading holds the noise at the peak, about 5.6 mV of 170 mV
+(3 % rms), so the tester program averages eight readings for each injection (about 1.1 % rms).
+The row on this bench checks that the noise reached the detector (the record's rms against
+`.noise`, within 2 %); the held rise has no limit and goes into the datasheet.
+
+## Shot noise resistor temperature
+
+The noise bench's shot resistor carried `temp=27`. In ngspice-45 that gives the thermal noise of
+54 C at every circuit temperature, so the shot noise was 9 % high in power (276 e- against
+264 e- at tt). `temp=0` gives the noise of 27 C at -40, 27 and 85 C, so 4kT/R is 2qI, which
+`tests/test_shot_noise.py` checks on the bench's own line.
+
+## Injector charge off centre
+
+The drawn injector read 16.17 fC at tt, 1.1 % high: the kit's model gives 160.8 fF for the
+10.3 um square and the layout adds 0.9 fF between `bp` and `inj`. At ss_m40C_3v0 (wcs
+capacitors) the charge read 10.98 % high against the own row's 12 %. The capacitor is now
+10.25 um square, and `signoff run signoff/injector.toml` (2026-12-24, extracted) reads 0.10,
+9.92, 9.70 and 0.07 % at tt, ss, ff and sf. The cap_cmim corner alone is 10 %, so the row
+cannot have 20 % margin with a 12 % limit. In the channel's `inject` row the worst of the ten
+samples at ss went from 10.51 to 10.01 % (`signoff sim`, 2026-12-24).
+
+## Injector and shaper layouts
+
+- The kit's MOS generator puts Metal2 pads on both gate contacts, and the unused one is under the
+  minimum area (M2.d). The injector extends each pad 0.5 um over the ring; the shaper covers
+  each multi-finger gate bar with a 0.4 um Metal2 strap along its length, because a via pad at
+  the centre of the bar left 0.1 um notches (M2.b).
+- The injector's Metal4 landing on `bp` was too small (M4.d), and its two PMOS wells 0.01 um
+  apart (NW.b). The wells now overlap into one.
+- The shaper's R2 dummy heads had too little Metal2 (M2.d). They are tied to the guard ring in
+  Metal1 and Metal2, as in rgc_core.
+- Magic writes some fingers of the shaper's MN4 and MP4 with drain and source swapped. The
+  loop probe moved only the drain position, so on the extracted shaper half of each output
+  device would have stayed on the load side. The shaper probe now moves both channel ends.
+- The injector bench integrated with steps of up to 100 ps and read 0.2 % low against a charge
+  meter on a lone cap_cmim; with 20 ps it agrees.
+
+## Peak detector margin against pedestal
+
+At small charger currents the detector's loop has a second pole at the charger gate, at
+(g_m11 + g_0)/C_gate, where g_0 is mostly M10's output conductance. The worst margin falls
+where g_m11 is about g_0, between 200 and 400 nA, and it scales with g_0 C_H / (g_m C_gate).
+Every change that bought margin also raised the pedestal of a 150 mV pulse: M11 and M12 at
+L = 1 um gave 54.2 deg at ss with bcs passives but a 3.8 mV pedestal, and 8 pF of hold
+capacitance gave 49.2 deg and 3.5 mV. The old loop's underdamping had cancelled part of the
+tracking lag. About 250 scratch variants of the detector alone were run. The best trade was a
+wider pair (80 um) with a larger hold capacitance (four 3.2 pF units, 12.8 pF), because the
+higher g_m keeps the crossover and lowers the pull-up's offset I16/g_m. M9 and M10 went to
+L = 0.45 um, whose larger g_0 moves the gate pole up, and M11 and M12 to L = 0.9 um for less
+gate capacitance. A weaker pull-up (0.27 uA) with wider M9 and M10 holds the drift. Not taken:
+an RC from the gate to `vdd` and a resistor pull-up, which doubled the pedestal, and a
+feed-forward capacitor to the cascode source, which needed picofarads. M7 and M8 were widened
+to keep the pair's margin with `in` at 1.8 V at ff and 3.0 V, and R1 was shortened 2.5 % so
+that M2 keeps 120 mV at ss.
+
+`signoff sim` of 2026-12-24, the detector schematic before and after, then extracted (with the
+5 fF estimate on the charger gate removed, as in the channel now):
+
+| Bench | tt | ss | ff | sf | ff_85C_3v0 | fs_85C_3v0 | ss, bcs | ff_85C_3v6, wcs |
+|---|---|---|---|---|---|---|---|---|
+| `pd` margin (deg), before | | | | 47.7 (worst of four) | 51.0 | 50.2 | 45.9 | 52.9 |
+| `pd` margin (deg), after | 58.3 | 57.8 | 59.8 | 56.7 | 60.0 | 60.4 | 55.3 | 62.1 |
+| `pd` margin (deg), extracted | 58.9 | 58.4 | 60.5 | 57.5 | 60.6 | 60.8 | 55.5 | 63.1 |
+| `pd_drift` (mV), after | 0.386 | 0.072 | 2.541 | 0.085 | 2.515 | 1.471 | 0.015 | 2.053 |
+| `pd_drift` (mV), extracted | 0.376 | 0.076 | 2.514 | 0.087 | 2.493 | 1.456 | 0.023 | 2.026 |
+| `droop` (mV), extracted | 0.001 | 0 | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 |
+| `headroom` least (mV), extracted | 233.6 | 137.9 | 200.5 | 200.9 | 202.9 | 236.5 | 181.1 | 146.3 |
+
+In these crossing runs ff_85C_3v0 had bcs passives and fs_85C_3v0 typical ones, as in the
+earlier rounds. The cost is on large pulses. In a scratch deck of the detector alone (1 kOhm
+source, 5 pF load, schematic) the pedestal of a 150 mV pulse went from 2.44 to 2.70 mV to 2.47
+to 3.08 mV at the four corners (up to 4.18 mV at ff_85C_3v6 with wcs passives), and that of a
+550 mV pulse from 5.4 to 6.3 mV to 6.1 to 8.1 mV (12.0 mV at that crossing). A 15 mV pulse
+reads 1.27 to 1.42 mV low instead of 1.76 to 1.93 mV, and the tracking offset on a 20 mV/us
+ramp went from -2.8 to -1.7 to -2.0 mV. The pair's mismatch was not simulated.
+
+## Peak detector layout
+
+The first layout routed every net to a Metal4 trunk. The charger gate extracted at 57.5 fF
+against the 5 fF estimate, and the extracted margin fell to 41.8 deg at ss with bcs passives.
+The gate is now one local Metal3 bus with M7's drain lifted on Metal4, and M10's drains are the
+shared middle strips, which halves their junctions; the net extracts at 16.9 fF. Magic lists
+some charger fingers with `held` as their source, so the loop probe that split the charger
+gate where the drain is on `held` found nothing; the `pd` loop now breaks `held` at the pair's
+gates, which gave the same margin to 0.01 deg on the schematic (`tests/test_loopbench_pd.py`).
+
+## Channel transient at clock edges again
+
+The handshake flop changed the sequencer's gate netlist, and the channel transient, which ran at
+every corner with 15 ns steps, trtol 20 and 5 fF inside the cells, stopped with "timestep too
+small" at the start of a clock edge at ss_m40C_3v0 (31.25 us). Newton failed from the accepted
+point at every step down to the minimum, as in the earlier note. Each change of setting moved
+the failure to another corner: trtol 10 ran at tt, ss and ff and stopped at sf (39.25 us); 10 fF
+inside the cells ran at tt, ss and sf and stopped at ff (51.25 us); 6 ns steps ran at ss, ff and
+sf and stopped at tt (56.25 us). ngspice is deterministic for a given netlist, so the setting
+was chosen by running the final netlists (every block drawn but the servo, bias and level
+shifters) at all four corners, in `signoff sim` runs of copies of the bench on 2026-12-24:
+
+| Steps of at most | tt | ss_m40C_3v0 | ff_85C_3v6 | sf_m40C_3v6 |
+|---|---|---|---|---|
+| 15 ns: held (mV/fC), test-mode error (%) | 11.007, 0.11 | stopped at 31.25 us | 10.375, 9.57 | 11.739, 0.48 |
+| 10 ns: held (mV/fC), test-mode error (%) | 10.953, 0.10 | 11.495, 9.56 | 10.342, 10.11 | 11.656, 0.23 |
+
+The bench now steps at 10 ns at most, with trtol 20 and 5 fF inside the cells as before. A
+change of the sequencer's netlist can move the failure again, so the channel transient must be
+run at the four corners after every change of the RTL.
+
+## CI time with six configurations
+
+The CI run of commit 4bc2ccf (clean clone beside the shared folder, empty HOME, 8 cores,
+`/usr/bin/time` around `.ci/run`) took 22 min 38 s with 8,519 core-seconds of user time, about
+142 core-minutes, where the run of 248228d took 132 core-minutes. Every configuration ended
+SIGNOFF PASS. CI does not measure each configuration's CPU time on its own, so the drawn
+blocks' figures below come from `signoff run` of each configuration alone on 2026-12-24 (user
+and system time; rgc_core and div_mirror in the clone of 5fd8f56 on an idle machine), and
+`signoff/easel.toml` is the rest of the total, build and unit tests included:
+
+| Configuration | core-minutes |
+|---|---|
+| `signoff/shaper.toml` | 0.42 |
+| `signoff/peak_detector.toml` | 0.8 |
+| `signoff/injector.toml` | 0.27 |
+| `signoff/rgc_core.toml` | 0.58 |
+| `signoff/div_mirror.toml`, with its fault | 0.31 |
+| `signoff/easel.toml` with the build and the tests | about 139 |
+
+The three new configurations stay inside their 8 core-minutes. The channel transients at 10 ns
+steps are still the critical path. In that run the spec check of easel.toml took 1061 s and its
+three faults 266 s (the shaper fault now rebuilds the layout and reruns the model at four
+corners).
+
 ## Open points
 
-- The peak detector's margin is 47.7 degrees at sf, 400 nA of charger current, under the 20 %
-  we aim for above the 45 degree row (note above).
-- `pd_drift` at ff is 3.1 mV against its own limit of 3.5 mV, 12 % inside it.
-- At the crossing ff_85C_3v6 with wcs passives, the `in` source has 46 mV of saturation margin
-  against the 100 mV of row `headroom` (note on the crossed corners above). Not mended.
-- The channel model reads the two test-mode injections of the tester bench about 6 % above
-  its own calibration pulse at tt (held 181 mV against 171 mV expected for 16 fC, the shaper
-  peak 184 against 174 mV), where the transistors read within 1 %. On a plain deck of the same
-  fitted model, with the injection bench's stimulus, the injection reads within 0.7 % of the
-  bench pulse, also 70 us into the run, with the header of the tester's run, with the detector
-  just out of reset, and with `inj_fire` from a PWL source in the tester's deck instead of the
-  bridge. The cause in the tester's setting is not found yet. The 15 % check of the tester
-  leaves room for it. (Runs of 2026-12-23: `signoff sim` of bench `tester` at tt, and decks
-  made from its folder.)
-- The handshake row (`ready` low at most 3 us after `start` falls) reads 2.65 us. Two
-  synchroniser clocks and one state clock at 1 MHz set it, so it cannot gain 20 % without a
-  faster clock.
+- The injector's own row reads 9.92 % at ss against 12 %, under the 20 % margin aimed for,
+  because the cap_cmim corner alone is 10 % (note above).
+- Large pulses read further low since the detector's mend (pedestal table above).
