@@ -51,10 +51,10 @@ range is −40 to 85 °C.
 
 ## Results
 
-Figures from one `bash .ci/run` in a clean clone of commit 4bc2ccf on 2026-12-24, with an
+Figures from one `bash .ci/run` in a clean clone of commit 606343f on 2026-12-24, with an
 empty HOME on 8 cores, at the four corners of the specification (tt_27C_3v3, ss_m40C_3v0,
 ff_85C_3v6, sf_m40C_3v6). It ended with SIGNOFF PASS for all six configurations and took
-22.6 minutes. In that run rgc_core, div_mirror, the shaper, the peak detector and the
+27.7 minutes, with other simulations at a low priority on the same machine. In that run rgc_core, div_mirror, the shaper, the peak detector and the
 injector were simulated as extracted from their layouts, and the servo OTA, the bias block and
 the level shifters from their schematic netlists with estimated wire loads. signoff prints "met
 on the schematic" for the rows that use those three blocks. The model rows are the fitted
@@ -176,7 +176,8 @@ the Debian packages and then calls `make check`, which runs the six configuratio
 side, the drawn blocks' at a lower priority. The four whole-channel transients (one a corner)
 are the critical path, so `signoff/easel.toml` runs with a worker for each of its runs, every
 run starts at once, and its command benches run at a lower priority than its decks. The run
-above took 22.6 minutes (doc/design_notes.md).
+above took 27.7 minutes with other work on the machine, and about 148 core-minutes
+(doc/design_notes.md).
 
 Four planted faults are caught on short rows: the servo's inputs swapped (row `gain`), the
 sequencer's reset polarity (row `sequencer_bench`, the tester bench), a shaper resistor drawn at

@@ -81,7 +81,7 @@ tracks.
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone of commit 4bc2ccf on 2026-12-24 (`signoff run`
+Figures from `bash .ci/run` in a clean clone of commit 606343f on 2026-12-24 (`signoff run`
 of each configuration), worst over the four corners of the specification (tt_27C_3v3,
 ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6) unless a corner is named. The view says what was
 simulated: "extracted" means rgc_core, div_mirror, the shaper, the peak detector and the

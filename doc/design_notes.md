@@ -699,12 +699,15 @@ run at the four corners after every change of the RTL.
 
 ## CI time with six configurations
 
-The CI run of commit 4bc2ccf (clean clone beside the shared folder, empty HOME, 8 cores,
-`/usr/bin/time` around `.ci/run`) took 22 min 38 s with 8,519 core-seconds of user time, about
-142 core-minutes, where the run of 248228d took 132 core-minutes. Every configuration ended
-SIGNOFF PASS. CI does not measure each configuration's CPU time on its own, so the drawn
+The CI run of commit 606343f (clean clone beside the shared folder, empty HOME, 8 cores,
+`/usr/bin/time` around `.ci/run`) took 27 min 42 s with 8,797 core-seconds of user and 103 of
+system time, about 148 core-minutes, where the run of 248228d took 132 core-minutes. Three other
+workers ran simulations at nice 19 on the machine during that run, so the wall time is longer
+than the CPU time over 8 cores (about 18.5 minutes) and longer than an earlier run of the same
+sources on an idle machine (22 min 38 s, 142 core-minutes of user time). Every configuration
+ended SIGNOFF PASS. CI does not measure each configuration's CPU time on its own, so the drawn
 blocks' figures below come from `signoff run` of each configuration alone on 2026-12-24 (user
-and system time; rgc_core and div_mirror in the clone of 5fd8f56 on an idle machine), and
+and system time, on an idle machine, same sources), and
 `signoff/easel.toml` is the rest of the total, build and unit tests included:
 
 | Configuration | core-minutes |
@@ -717,8 +720,8 @@ and system time; rgc_core and div_mirror in the clone of 5fd8f56 on an idle mach
 | `signoff/easel.toml` with the build and the tests | about 139 |
 
 The three new configurations stay inside their 8 core-minutes. The channel transients at 10 ns
-steps are still the critical path. In that run the spec check of easel.toml took 1061 s and its
-three faults 266 s (the shaper fault now rebuilds the layout and reruns the model at four
+steps are still the critical path. In the run of 606343f the spec check of easel.toml took 1376 s and its
+three faults 252 s (the shaper fault now rebuilds the layout and reruns the model at four
 corners).
 
 ## Open points
