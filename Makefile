@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := rgc_core div_mirror servo_ota shaper peak_detector injector level_shifter bias
+CELLS := rgc_core div_mirror servo_ota shaper peak_detector injector level_shifter bias discriminator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -14,6 +14,8 @@ vinj_lo_source vinj_lo_s 0 1.0
 rinj_lo vinj_lo_s vinj_lo 100
 vinj_hi_source vinj_hi_s 0 1.1
 rinj_hi vinj_hi_s vinj_hi 100
+vth_source vth_s 0 1.25
+rth vth_s vth 100
 
 * DETECTOR
 cdetector in 0 {cdetector}

@@ -2,8 +2,9 @@
 * The gate-level sequencer can stall ngspice at clock edges ("timestep too small"). Its netlist
 * carries 5 fF on every node inside its cells for that (mk/sequencer.mk), and this deck takes more
 * iterations a step and a 10 GOhm shunt on every node. trtol 20 lets the steps grow back sooner
-* after each clock edge. Steps of at most 10 ns run at all four corners with this sequencer (15 ns
-* stopped at an edge at ss); KLU halves the time spent factoring (doc/design_notes.md).
+* after each clock edge. Steps of at most 10 ns run at all four corners with the self-triggered
+* sequencer and the logic pins driven directly (15 ns stopped at an edge at ss with an earlier
+* sequencer); KLU halves the time spent factoring (doc/design_notes.md).
 .option itl4=100 rshunt=1e10 trtol=20 klu
 .param cdetector=50p ibias=10u ileak=100n charge=16f
 .include benches/bench_sources.inc
@@ -14,19 +15,19 @@
 .include build/sequencer/sg13g2_stdcell.spice
 
 * LOGIC INPUTS
-vclk clk_s 0 pulse(0 {vdd_logic} 0.25u 1n 1n 499n 1u)
-rclk clk_s clk 50
-vrst_n rst_n_s 0 pwl(0 0 2.1u 0 {2.1u+1n} {vdd_logic})
-rrst_n rst_n_s rst_n 50
-vtest test_s 0 pwl(0 0 9.1u 0 {9.1u+1n} {vdd_logic})
-rtest test_s test 50
+* The logic pins are driven without series resistance. 50 Ohm into a pin left a node of a few
+* ps, which stopped ngspice at clock edges ("trouble with node clk") at some corner whenever the
+* sequencer's netlist changed (doc/design_notes.md).
+vclk clk 0 pulse(0 {vdd_logic} 0.25u 1n 1n 499n 1u)
+vrst_n rst_n 0 pwl(0 0 2.1u 0 {2.1u+1n} {vdd_logic})
+vtest test 0 pwl(0 0 9.1u 0 {9.1u+1n} {vdd_logic})
 * start falls 2 ns after a rising clock edge, the worst phase for a release through the
 * synchroniser.
-vstart start_s 0 pwl(0 0 10.1u 0 {10.1u+1n} {vdd_logic} 68.252u {vdd_logic} 68.253u 0)
-rstart start_s start 50
-vreset_ext reset_ext_s 0 pwl(0 {vdd_logic} 1u {vdd_logic} {1u+1n} 0 4.3u 0 {4.3u+1n} {vdd_logic} 4.8u {vdd_logic} {4.8u+1n} 0)
-rreset_ext reset_ext_s pd_reset_ext 50
+vstart start 0 pwl(0 0 10.1u 0 {10.1u+1n} {vdd_logic} 68.252u {vdd_logic} 68.253u 0)
+vreset_ext pd_reset_ext 0 pwl(0 {vdd_logic} 1u {vdd_logic} {1u+1n} 0 4.3u 0 {4.3u+1n} {vdd_logic} 4.8u {vdd_logic} {4.8u+1n} 0)
+vself_trig self_trig 0 0
 cready ready 0 10f
+chit_seen hit_seen 0 10f
 
 * DETECTOR EVENTS
 * The event at 3 us carries twice the charge and is cleared by the 500 ns external reset between
@@ -34,12 +35,12 @@ cready ready 0 10f
 * detector.
 ipulse 0 in pwl(0 0 3u 0 {3u+2n} {2*charge/5n} {3u+10n} 0 7.5u 0 {7.5u+2n} {charge/5n} {7.5u+10n} 0)
 
-xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_reset_ext ready
-+ vdd vdd_logic 0 channel
+xchan in shaper_out held vref ibias vinj_lo vinj_hi vth clk rst_n test start pd_reset_ext
++ self_trig ready hit_seen vdd vdd_logic 0 channel
 
 .control
 set num_threads=1
-save v(held) v(shaper_out) v(ready) v(start) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
+save v(held) v(shaper_out) v(ready) v(start) v(hit_seen) v(xchan.hit) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
 tran 10n 72.5u
 write channel.raw
 .endc

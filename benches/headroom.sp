@@ -13,7 +13,7 @@ rpd_hold pd_hold_s pd_hold 50
 vinj_fire inj_fire_s 0 0
 rinj_fire inj_fire_s inj_fire 50
 
-xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vdd vdd_logic 0
+xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vth hit vdd vdd_logic 0
 + front_end
 
 .control

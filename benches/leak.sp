@@ -12,7 +12,7 @@ rlogic_low logic_low logic_in 50
 vlogic_high logic_high 0 {vdd_logic}
 rlogic_high logic_high reset_in 50
 
-xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in logic_in vdd vdd_logic 0
+xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in logic_in vth hit vdd vdd_logic 0
 + front_end
 
 .control

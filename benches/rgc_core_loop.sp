@@ -18,7 +18,8 @@ ribias 0 ibias 10meg
 cibias ibias 0 2p
 vref_source vref_s 0 1.2
 rref vref_s vref 100
-xbias ibias vbp_in ifix vcn ib_servo ib_shaper ib_pd vdd 0 bias
+* discriminator reference returned to vdd
+xbias ibias vbp_in ifix vcn ib_servo ib_shaper ib_pd vdd vdd 0 bias
 xshaper outp shaper_out vref ib_shaper vdd 0 shaper
 cload_shaper shaper_out 0 5p
 

@@ -25,7 +25,8 @@ cload shaper_out 0 5p
 xrgc in outp vbp_in vdd 0 rgc_core
 xmirror outp ctrl ifix vcn 0 div_mirror
 xservo shaper_out vref ctrl ib_servo vdd 0 servo_ota
-xbias ibias vbp_in ifix vcn ib_servo ib_shaper ib_pd vdd 0 bias
+* discriminator reference returned to vdd
+xbias ibias vbp_in ifix vcn ib_servo ib_shaper ib_pd vdd vdd 0 bias
 
 xdut outp shaper_out vref ib_shaper vdd 0 shaper
 

@@ -24,6 +24,8 @@ vinj_lo_source vinj_lo_s 0 pwl(0 0 {ramp} 1.0)
 rinj_lo vinj_lo_s vinj_lo 100
 vinj_hi_source vinj_hi_s 0 pwl(0 0 {ramp} 1.1)
 rinj_hi vinj_hi_s vinj_hi 100
+vth_source vth_s 0 pwl(0 0 {ramp} 1.25)
+rth vth_s vth 100
 
 * DETECTOR AND LOADS
 cdetector in 0 {cdetector}
@@ -33,16 +35,14 @@ cload_shaper shaper_out 0 5p
 cload_held held 0 5p
 
 * LOGIC INPUTS, CLOCK STOPPED
+* The logic pins are tied to the low source directly: 50 Ohm into a pin left nodes of a few ps
+* that can stop ngspice (doc/design_notes.md).
 vlogic_low logic_low 0 0
-rclk logic_low clk 50
-rrst_n logic_low rst_n 50
-rtest logic_low test 50
-rstart logic_low start 50
-rreset_ext logic_low pd_reset_ext 50
 cready ready 0 10f
+chit_seen hit_seen 0 10f
 
-xchan in shaper_out held vref ibias vinj_lo vinj_hi clk rst_n test start pd_reset_ext ready
-+ vdd vdd_logic 0 channel
+xchan in shaper_out held vref ibias vinj_lo vinj_hi vth logic_low logic_low logic_low logic_low logic_low
++ logic_low ready hit_seen vdd vdd_logic 0 channel
 
 .control
 set num_threads=1

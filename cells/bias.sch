@@ -11,8 +11,9 @@ C {opin.sym} -200 120 0 0 {name=p3 lab=vcn}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=ib_servo}
 C {iopin.sym} -200 200 0 0 {name=p5 lab=ib_shaper}
 C {iopin.sym} -200 240 0 0 {name=p6 lab=ib_pd}
-C {iopin.sym} -200 280 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 320 0 0 {name=p8 lab=vss}
+C {iopin.sym} -200 280 0 0 {name=p7 lab=ib_disc}
+C {iopin.sym} -200 320 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -200 360 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MNR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l100 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 180 0 0 0 {name=l101 sig_type=std_logic lab=ibias}
@@ -31,6 +32,12 @@ C {lab_pin.sym} 1020 0 0 0 {name=l109 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1060 30 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l111 sig_type=std_logic lab=vss}
 T {peak detector reference, 10 uA} 1100 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 0 0 0 {name=MNDI l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l150 sig_type=std_logic lab=ib_disc}
+C {lab_pin.sym} 1860 0 0 0 {name=l151 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1900 30 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 0 0 0 {name=l153 sig_type=std_logic lab=vss}
+T {discriminator reference, a quarter of the diode, 2.5 uA} 1940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=MNSV l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 0 {name=l112 sig_type=std_logic lab=ib_servo}
 C {lab_pin.sym} 1440 0 0 0 {name=l113 sig_type=std_logic lab=ibias}

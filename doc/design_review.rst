@@ -8,8 +8,10 @@ cut (schematic with estimated wire loads), each with a case run on it at the cor
 crossed corners. Findings E1 to E12 were raised against the channel with every row of the
 specification met and rgc_core and div_mirror drawn, each with a case of its own (a noisy copy
 of the drift bench, the headroom bench at a crossing, a refit of the model to the tester's raw
-file, the flow). The table names the fix and the test or run in this project that covers each
-finding.
+file, the flow). Findings F1 to F7 were raised against the plan for the discriminator,
+self-triggered readout and the supply split, by hand calculation; F2, F3, F5, F6 and F7 are
+covered here, F1 and F4 with the supply split and the CI time. The table names the fix and the
+test or run in this project that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +293,39 @@ finding.
        rows, the meaning of an empty pending list, xschem's home in ``build/``, and the state
        table mended.
      - README; ``bash .ci/run`` with an empty HOME
+   * - F2
+     - In ARMED the detector tracked without limit: at ff, 85 C it drifts 0.68 nA on 11 pF, so a
+       2 fC event after 1 ms reads 3.5 to 5.6 fC.
+     - serious
+     - The detector stays in reset while ARMED and ``hit_latch`` releases it through gating
+       only, with no clock in the path.
+     - row ``self_trigger_held`` (bench ``self_trigger``, ``pd_reset`` checked high over ARMED,
+       held within 2 % of a normal-mode twin); ``make self-trigger-runs`` (an event 39 us late
+       in ARMED at ff_85C_3v6, recorded in ``doc/design_notes.md``); row
+       ``self_trigger_release`` (hit to the detector's reset)
+   * - F3
+     - A toggle capture kept a hit from RESET and cancelled two hits within one clock.
+     - serious
+     - ``hit_latch`` only sets and is cleared from a registered decode from RESET until ARMED.
+     - row ``sequencer_testbench`` (hit in RESET and SETTLE, two hits in one clock, chatter);
+       fault ``hit_toggle_capture`` (a toggle capture fails it)
+   * - F5
+     - With ν0 of about 4.8 MHz, 5σ gives 18 Hz of noise triggers, and a pixel 6 mV low fires at
+       about 2 kHz.
+     - minor
+     - 1 Hz needs 5.5σ; the threshold printed includes the discriminator's offset.
+     - bench ``noise`` (``trigger_threshold_e``, from .noise, an estimate); the datasheet's
+       noise-trigger curve
+   * - F6
+     - ``test`` raised in ARMED with no event never left ARMED.
+     - minor
+     - ``test`` and ``self_trig`` act in IDLE, ARMED and READY, through RESET.
+     - row ``sequencer_testbench`` (``test`` raised in ARMED, ``self_trig`` dropped in every
+       state)
+   * - F7
+     - After a 320 fC overload the baseline was 10 to 17 mV low when ARMED returned 10 us later.
+     - minor
+     - SETTLE (20 us) before ARMED; the datasheet gives the next event's error against the wait.
+     - ``make self-trigger-runs`` (a 16 fC event at the first ARMED after a 320 fC overload,
+       at tt, recorded in ``doc/design_notes.md``); ``make self-trigger-curves`` (error against
+       the wait, ideal gating)

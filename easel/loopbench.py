@@ -88,7 +88,7 @@ rlogic_low logic_low logic_in 50
 vreset reset_s 0 {{reset_level}}
 rreset reset_s reset_in 50
 iheld held 0 {{iheld}}
-xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in logic_in vdd vdd_logic 0
+xfront in shaper_out held vref ibias vinj_lo vinj_hi reset_in logic_in logic_in vth hit vdd vdd_logic 0
 + front_end
 .control
 set num_threads=1

@@ -4,20 +4,18 @@ import re
 import sys
 from pathlib import Path
 
-# One core for the fit as for ngspice: BLAS reads these before numpy is loaded.
-for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
+import numpy as np
+from scipy import integrate, optimize, signal
 
-import numpy as np  # noqa: E402
-from scipy import integrate, optimize, signal  # noqa: E402
-
-from easel.ngspice import environment, run_deck  # noqa: E402
-from easel.pulse import find_peak  # noqa: E402
-from easel.rawfile import read_raw  # noqa: E402
+from easel.ngspice import environment, run_deck
+from easel.post import crossing
+from easel.pulse import find_peak
+from easel.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "easel_channel.va"
 WRAPPER = ROOT / "spice" / "front_end_model.spice"
+FRONT_END = ROOT / "spice" / "front_end.spice"
 PARAM_FILE = "easel_channel.param"
 
 ELECTRON_FC = 1.602176634e-4
@@ -65,6 +63,24 @@ SERVO_SKIP = 3e-6             # s after the step before the exponential tail is 
 INJECTION_EDGE = 0.2e-6
 INJECTION_STOP = 0.5e-6
 
+# Discriminator bench: vth 50 mV above vref, a ramp through vth and back for the trip and the
+# release, then steps from vref to the trip plus each overdrive, timed from the input crossing
+# the trip. Bias and load are those of the discriminator's own bench.
+COMPARATOR_THRESHOLD = 0.05   # V, vth above vref, as in the common bench sources
+COMPARATOR_BIAS = 2.5e-6      # A, drawn from ib
+HIT_LOAD = 20e-15             # F
+OVERDRIVES = (10e-3, 100e-3)
+STEP_STARTS = (0.1e-6, 0.6e-6)
+STEP_LENGTH = 0.4e-6          # s, half of it above the trip
+STEP_STOP = 1.0e-6
+RAMP_START = 1e-6
+RAMP_SPAN = 30e-3
+RAMP_TIME = 30e-6             # s each way, 2 mV/us
+RAMP_GRID = 10e-9
+RAMP_WINDOW = 5e-3            # V about the trip and the release where the model is integrated
+HIT_CURRENT = 2e-6            # A, forced both ways into a high hit for its output resistance
+COMPARATOR_EVALUATIONS = 60
+
 
 # PARAMETERS
 def defaults(source=SOURCE):
@@ -85,11 +101,49 @@ def wrapper_names(wrapper=WRAPPER):
     return re.findall(r"\{model_(\w+)\}", Path(wrapper).read_text())
 
 
+# FRONT-END INSTANCES
+# Bench nets of the front end's ports. A port is wired by its name, so a deck follows the port
+# list of the subcircuit that it instantiates.
+PORT_NETS = {"in": "in", "shaper_out": "shaper_out", "held": "held", "vref": "vref", "ibias": "ibias",
+             "vinj_lo": "vinj_lo", "vinj_hi": "vinj_hi", "pd_reset": "pd_reset", "pd_hold": "pd_hold",
+             "inj_fire": "inj_fire", "vth": "vth", "hit": "hit", "vdd": "vdd", "vdd_logic": "vdd_logic",
+             "vss": "0"}
+
+# The common bench sources drive vth. hit gets the load of the discriminator's own bench.
+DISCRIMINATOR_NETS = f"""
+
+* HIT LOAD
+chit_load hit 0 {HIT_LOAD:g}"""
+
+
+def subckt_ports(path, name):
+    """The ports of a subcircuit in a SPICE file, in order."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.findall(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.M | re.I)
+    if len(found) != 1:
+        raise SystemExit(f"{path} holds {len(found)} subcircuits {name}")
+    return [word.lower() for word in found[0].split() if "=" not in word]
+
+
+def front_end_instance(path, subckt, **nets):
+    """The front end's instance line and the bench nets that its ports need beyond the common
+    bench sources. nets rewires ports by name."""
+    ports = subckt_ports(path, subckt)
+    unknown = sorted(set(ports) - set(PORT_NETS))
+    if unknown:
+        raise SystemExit(f"no bench net for port {', '.join(unknown)} of {subckt}")
+    wired = {**PORT_NETS, **nets}
+    words = [wired[port] for port in ports]
+    extra = DISCRIMINATOR_NETS if "vth" in ports else ""
+    return f"xfront {' '.join(words[:10])}\n+ {' '.join(words[10:])} {subckt}", extra
+
+
 def front_end_deck(header, netlist):
+    instance, extra = front_end_instance(FRONT_END, "front_end")
     return f"""* model characterisation: front end, {FIT_CHARGE_FC:g} and {CHARGE_FC:g} fC in reset, then {LARGE_CHARGE_FC:.4g} fC tracking
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/front_end.spice
+.include {FRONT_END}
 .include {ROOT}/spice/wire_loads.spice
 .param cdetector=50p ibias=10u ileak=100n fit={FIT_CHARGE_FC}f charge={CHARGE_FC}f large={LARGE_CHARGE_FC:.6g}f
 .include {ROOT}/benches/bench_sources.inc
@@ -102,10 +156,9 @@ rpd_reset pd_reset_s pd_reset 50
 vpd_hold pd_hold_s 0 pwl(0 0 {HOLD_START} 0 {HOLD_START + 1e-9} {{vdd_logic}})
 rpd_hold pd_hold_s pd_hold 50
 vinj_fire inj_fire_s 0 0
-rinj_fire inj_fire_s inj_fire 50
+rinj_fire inj_fire_s inj_fire 50{extra}
 
-xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vdd vdd_logic 0
-+ front_end
+{instance}
 
 .control
 set num_threads=1
@@ -207,10 +260,11 @@ write shaper_step.raw v(shaper_out)
 
 
 def servo_deck(header, netlist):
+    instance, extra = front_end_instance(FRONT_END, "front_end", pd_hold="logic_in", inj_fire="logic_in")
     return f"""* model characterisation: servo recovery from a detector leakage step
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/front_end.spice
+.include {FRONT_END}
 .include {ROOT}/spice/wire_loads.spice
 .param cdetector=50p ibias=10u ileak=0 charge=0
 .include {ROOT}/benches/bench_sources.inc
@@ -218,9 +272,9 @@ ileak_step 0 in pwl(0 {LEAK_STEP[0]} {LEAK_STEP_START} {LEAK_STEP[0]} {LEAK_STEP
 vpd_reset pd_reset_s 0 {{vdd_logic}}
 rpd_reset pd_reset_s pd_reset 50
 vlogic_low logic_low 0 0
-rlogic_low logic_low logic_in 50
-xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset logic_in logic_in vdd vdd_logic 0
-+ front_end
+rlogic_low logic_low logic_in 50{extra}
+
+{instance}
 .control
 set num_threads=1
 tran 10n {SERVO_STOP} 0 100n
@@ -255,14 +309,86 @@ write injector.raw i(vmeter) v(vinj_lo) v(vinj_hi)
 """
 
 
+def comparator_ramp_deck(header, netlist):
+    threshold = VREF + COMPARATOR_THRESHOLD
+    low, high, stop = threshold - RAMP_SPAN, threshold + RAMP_SPAN, RAMP_START + 2 * RAMP_TIME
+    return f"""* model characterisation: discriminator ramp and output resistance
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vsupply_logic vdd_logic 0 {{vdd_logic}}
+
+* RAMP
+vramp_source ramp_s 0 pwl(0 {low:g} {RAMP_START:g} {low:g} {RAMP_START + RAMP_TIME:g} {high:g} {stop:g} {low:g})
+rramp ramp_s ramp 50
+vth_ramp_source vth_ramp_s 0 {threshold:g}
+rth_ramp vth_ramp_s vth_ramp 100
+iib_ramp ib_ramp 0 {COMPARATOR_BIAS:g}
+xramp ramp vth_ramp hit_ramp ib_ramp vdd vdd_logic 0 discriminator
+cload_ramp hit_ramp 0 {HIT_LOAD:g}
+
+* OUTPUT RESISTANCE
+* The input sits well above vth, and a current is forced into the high hit.
+vhigh high 0 {threshold + 0.1:g}
+vth_load_source vth_load 0 {threshold:g}
+iib_load ib_load 0 {COMPARATOR_BIAS:g}
+xload high vth_load hit_load ib_load vdd vdd_logic 0 discriminator
+iforce 0 hit_load 0
+
+.control
+set num_threads=1
+dc iforce {-HIT_CURRENT:g} {HIT_CURRENT:g} {HIT_CURRENT / 10:g}
+write comparator_load.raw v(hit_load)
+tran 100n {stop:g}
+write comparator_ramp.raw v(ramp) v(vth_ramp) v(hit_ramp) v(vdd_logic)
+.endc
+.end
+"""
+
+
+def step_source(trip):
+    """From vref to the trip plus each overdrive and back, 1 ns edges."""
+    points = [(0.0, VREF)]
+    for start, overdrive in zip(STEP_STARTS, OVERDRIVES):
+        high = VREF + COMPARATOR_THRESHOLD + trip + overdrive
+        points += [(start, VREF), (start + 1e-9, high), (start + STEP_LENGTH / 2, high),
+                   (start + STEP_LENGTH / 2 + 1e-9, VREF)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+def comparator_step_deck(header, netlist, trip):
+    threshold = VREF + COMPARATOR_THRESHOLD
+    return f"""* model characterisation: discriminator steps over its trip
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vsupply_logic vdd_logic 0 {{vdd_logic}}
+vstep_source step_s 0 {step_source(trip)}
+rstep step_s step 50
+vth_step_source vth_step_s 0 {threshold:g}
+rth_step vth_step_s vth_step 100
+iib_step ib_step 0 {COMPARATOR_BIAS:g}
+xstep step vth_step hit_step ib_step vdd vdd_logic 0 discriminator
+cload_step hit_step 0 {HIT_LOAD:g}
+.control
+set num_threads=1
+tran 0.5n {STEP_STOP}
+write comparator_steps.raw v(step) v(vth_step) v(hit_step) v(vdd_logic)
+.endc
+.end
+"""
+
+
 # An injection moves the 50 pF input by about 0.3 mV at 2.55 V, which reltol 1e-4 would accept
 # as error, so the model decks run at a tighter tolerance than the transistor decks.
 MODEL_OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 
 def channel_deck(header, includes, subckt, title, stimulus, control, fire="0", options=""):
-    """A bench deck around the front end or its model, with the bench's sources and loads."""
+    """A bench deck around the front end or its model, with the bench's sources and loads. The
+    last include holds the subcircuit."""
     lines = "\n".join(f".include {path}" for path in includes)
+    instance, extra = front_end_instance(includes[-1], subckt)
     return f"""* {title}
 .include {header}
 {options}
@@ -272,10 +398,9 @@ def channel_deck(header, includes, subckt, title, stimulus, control, fire="0", o
 
 {stimulus}
 vinj_fire inj_fire_s 0 {fire}
-rinj_fire inj_fire_s inj_fire 50
+rinj_fire inj_fire_s inj_fire 50{extra}
 
-xfront in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vdd vdd_logic 0
-+ {subckt}
+{instance}
 
 .control
 set num_threads=1
@@ -310,11 +435,11 @@ EQUATION_STOP = 2.6e-6
 EQUATION_STEP = 0.05e-9
 EQUATION_FIRE = f"pwl(0 0 {EQUATION_INJECTION} 0 {EQUATION_INJECTION + 1e-9} {{vdd_logic}})"
 EQUATION_CONTROL = f"""tran 0.5n {EQUATION_STOP}
-write model_equations.raw v(shaper_out) v(vref) v(inj_fire) v(vdd_logic) v(vinj_lo) v(vinj_hi)"""
+write model_equations.raw v(shaper_out) v(vref) v(inj_fire) v(vdd_logic) v(vinj_lo) v(vinj_hi) v(vth) v(hit)"""
 
 
 def transistor_inl_deck(header, netlist, control):
-    return channel_deck(header, [netlist, ROOT / "spice" / "front_end.spice", ROOT / "spice" / "wire_loads.spice"],
+    return channel_deck(header, [netlist, ROOT / "spice" / "wire_loads.spice", FRONT_END],
                         "front_end", "transistor INL: held peak against charge, front end as transistors",
                         INL_STIMULUS, control)
 
@@ -473,6 +598,188 @@ def hold_currents(leakage, reset, hold_step=0.2, reset_step=0.05):
     return {"droop_conductance": -leakage / hold_step, "reset_resistance": -reset_step / reset}
 
 
+# DISCRIMINATOR
+def decision_knee(source=SOURCE):
+    """The model's fixed output-stage knee, read from the Verilog-A source."""
+    pattern = r"^\s*localparam\s+real\s+decision_knee\s*=\s*([-+0-9.eE]+)"
+    found = re.findall(pattern, Path(source).read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{source}: no single decision_knee")
+    return float(found[0])
+
+
+def integrate_comparator(params, time, difference, logic, load=HIT_LOAD, knee=None, max_step=EQUATION_STEP * 10,
+                         high=False):
+    """hit of the model's comparator, integrated in Python from its state at rest.
+
+    difference is shaper_out minus vth on time, logic the vdd_logic level. The rest state is
+    taken on the upper branch where high is set and both branches exist. max_step must not
+    exceed the narrowest feature of the input.
+    """
+    p = params
+    knee = decision_knee() if knee is None else knee
+    tau, width, output = p["comparator_time"], p["comparator_width"], p["hit_resistance"] * load
+
+    def level(decision):
+        return 0.5 * (1 + np.tanh(decision / knee))
+
+    def drive(t, feedback):
+        return np.tanh((np.interp(t, time, difference) - p["comparator_offset"]
+                        + p["comparator_hysteresis"] * feedback) / width)
+
+    # REST STATE
+    feedback = 1.0 if high else 0.0
+    for _ in range(200):
+        feedback = level(drive(time[0], feedback))
+
+    def derivative(t, state):
+        decision, feedback, hit = state
+        high = level(decision)
+        return [(drive(t, feedback) - decision) / tau, (high - feedback) / tau, (high * logic - hit) / output]
+
+    start = [drive(time[0], feedback), feedback, level(drive(time[0], feedback)) * logic]
+    solution = integrate.solve_ivp(derivative, (time[0], time[-1]), start, method="LSODA", t_eval=time,
+                                   rtol=1e-8, atol=1e-10, max_step=max_step)
+    if not solution.success:
+        raise SystemExit(f"the comparator's equations did not integrate: {solution.message}")
+    return solution.y[2]
+
+
+def delay_name(overdrive):
+    return f"delay_{overdrive * 1e3:.0f}mv"
+
+
+def trip_delay(time, difference, hit, logic, level, after, longest=np.inf):
+    """Time from the input, shaper_out minus vth, rising through a level to hit rising through
+    half of vdd_logic, after a time."""
+    rising = crossing(time, difference, level, after)
+    tripped = rising is not None and crossing(time, hit, logic / 2, rising)
+    if not tripped or tripped - rising > longest:
+        raise SystemExit(f"the discriminator did not trip on the step after {after * 1e6:.3g} us")
+    return tripped - rising
+
+
+def ramp_levels(time, difference, hit, logic):
+    """Input, shaper_out minus vth, where hit rises and then falls through half of vdd_logic."""
+    up = crossing(time, hit, logic / 2, time[0])
+    down = up and crossing(time, hit, logic / 2, up, rising=False)
+    if not down:
+        raise SystemExit("the discriminator did not trip and release on the ramp")
+    return {"trip": float(np.interp(up, time, difference)), "release": float(np.interp(down, time, difference))}
+
+
+def ramp_figures(ramp):
+    return ramp_levels(ramp["time"], ramp["v(ramp)"] - ramp["v(vth_ramp)"], ramp["v(hit_ramp)"],
+                       float(np.median(ramp["v(vdd_logic)"])))
+
+
+def step_figures(steps, trip):
+    logic = float(np.median(steps["v(vdd_logic)"]))
+    difference = steps["v(step)"] - steps["v(vth_step)"]
+    return {delay_name(overdrive): trip_delay(steps["time"], difference, steps["v(hit_step)"], logic, trip,
+                                              start - 10e-9, STEP_LENGTH / 2)
+            for start, overdrive in zip(STEP_STARTS, OVERDRIVES)}
+
+
+def comparator_windows(steps, ramp, figures):
+    """The bench's inputs, shaper_out minus vth, on uniform grids: the ramp from RAMP_WINDOW
+    below the measured trip to as far above it on the way up, the same about the release on the
+    way down, and each step from just before it to three times its measured delay after it."""
+    difference = ramp["v(ramp)"] - ramp["v(vth_ramp)"]
+    top = ramp["time"][np.argmax(difference)]
+    windows = {"ramp": [], "steps": []}
+    for level, rising in ((figures["trip"], True), (figures["release"], False)):
+        edges = [crossing(ramp["time"], difference, level + sign * RAMP_WINDOW, 0.0 if rising else top, rising)
+                 for sign in ((-1, 1) if rising else (1, -1))]
+        if None in edges:
+            raise SystemExit("the ramp does not pass through the window about the trip or the release")
+        time = np.arange(edges[0], edges[1], RAMP_GRID)
+        windows["ramp"].append((time, np.interp(time, ramp["time"], difference)))
+    for start, overdrive in zip(STEP_STARTS, OVERDRIVES):
+        stop = start + min(3 * figures[delay_name(overdrive)] + 20e-9, STEP_LENGTH / 2)
+        time = np.arange(start - 20e-9, stop, EQUATION_STEP * 4)
+        windows["steps"].append((time, np.interp(time, steps["time"], steps["v(step)"] - steps["v(vth_step)"]),
+                                 start))
+    return windows
+
+
+def comparator_guess(figures):
+    """Width and time constant of a single-pole tanh comparator with no hysteresis, offset at the
+    measured trip, that gives the two delays for ideal steps from vref."""
+    delays = [figures[delay_name(overdrive)] for overdrive in OVERDRIVES]
+
+    def logs(width):
+        below = np.tanh(-(COMPARATOR_THRESHOLD + figures["trip"]) / width)
+        above = [np.tanh(overdrive / width) for overdrive in OVERDRIVES]
+        return [np.log((level - below) / level) for level in above]
+
+    widths = np.logspace(-4, 0, 401)
+    ratios = np.array([np.divide(*logs(width)) for width in widths])
+    width = float(widths[np.argmin(np.abs(np.log(ratios / (delays[0] / delays[1]))))])
+    return width, float(delays[1] / logs(width)[1])
+
+
+def model_comparator(params, windows, logic, trip, knee=None):
+    """The discriminator's figures for the model's equations on the bench's inputs, delays timed
+    from the input crossing the measured trip. A window in which the model does not switch reads
+    its last input or its whole length, so that a trial of the fit still gives a figure."""
+    knee = decision_knee() if knee is None else knee
+    figures = {}
+    for name, (time, difference), high in zip(("trip", "release"), windows["ramp"], (False, True)):
+        hit = integrate_comparator(params, time, difference, logic, knee=knee, max_step=10 * RAMP_GRID, high=high)
+        switched = crossing(time, hit, logic / 2, time[0], rising=not high)
+        extreme = difference[-1]
+        figures[name] = float(np.interp(switched, time, difference)) if switched else float(extreme)
+    for (time, difference, start), overdrive in zip(windows["steps"], OVERDRIVES):
+        hit = integrate_comparator(params, time, difference, logic, knee=knee)
+        rising = crossing(time, difference, trip, start - 1e-9)
+        tripped = crossing(time, hit, logic / 2, rising) if rising is not None else None
+        figures[delay_name(overdrive)] = (tripped - rising) if tripped else time[-1] - start
+    return figures
+
+
+def comparator_errors(modelled, measured):
+    """Worst level error in V and worst relative delay error of the model's comparator."""
+    levels = max(abs(modelled[name] - measured[name]) for name in ("trip", "release"))
+    delays = max(abs(modelled[delay_name(overdrive)] / measured[delay_name(overdrive)] - 1)
+                 for overdrive in OVERDRIVES)
+    return levels, delays
+
+
+def fit_comparator(params, figures, windows, logic):
+    """Offset, hysteresis, width and time constant that give the measured trip, release and
+    step delays on the bench's own inputs."""
+    knee = decision_knee()
+    names = ("comparator_offset", "comparator_hysteresis", "comparator_width", "comparator_time")
+
+    def trial(values):
+        offset, hysteresis, log_width, log_time = values
+        return {**params, **dict(zip(names, (offset, hysteresis, np.exp(log_width), np.exp(log_time))))}
+
+    def residual(values):
+        modelled = model_comparator(trial(values), windows, logic, figures["trip"], knee)
+        return np.array([(modelled["trip"] - figures["trip"]) / 1e-4,
+                         (modelled["release"] - figures["release"]) / 1e-4,
+                         *((modelled[delay_name(overdrive)] / figures[delay_name(overdrive)] - 1) / 1e-2
+                           for overdrive in OVERDRIVES)])
+
+    width, time = comparator_guess(figures)
+    start = [figures["trip"], max(figures["trip"] - figures["release"], 0.0), np.log(width), np.log(time)]
+    result = optimize.least_squares(residual, start, max_nfev=COMPARATOR_EVALUATIONS, diff_step=1e-3, xtol=1e-4,
+                                    x_scale=[1e-3, 1e-3, 1.0, 1.0],
+                                    bounds=([-0.1, 0.0, np.log(1e-4), np.log(0.1e-9)],
+                                            [0.1, 0.1, np.log(1.0), np.log(1e-6)]))
+    return {name: trial(result.x)[name] for name in names}
+
+
+def hit_resistance(current, hit):
+    """Output resistance of a high hit from its level against a current forced into it."""
+    resistance = float(np.polyfit(np.asarray(current), np.asarray(hit), 1)[0])
+    if not resistance > 0:
+        raise SystemExit(f"hit fell as current was forced into it ({resistance:.3g} Ohm)")
+    return {"hit_resistance": resistance}
+
+
 # LINEAR CHANNEL
 LINEAR = ("input_resistance", "transimpedance", "outp_time", "feedback_time", "resistor_ratio", "filter_time",
           "amplifier_time")
@@ -540,7 +847,8 @@ def integrate_equations(params, time, current, plate_target, cdetector=CDETECTOR
 
 def equation_errors(params, plot):
     """Shaper peaks of the compiled model against its equations, for the bench pulse and the
-    injection of one model_equations run, in percent."""
+    injection of one model_equations run, and the comparator's trip time on the bench pulse
+    after the pulse's start, in percent."""
     time = np.arange(0, EQUATION_STOP, EQUATION_STEP)
     current = bench_current(time, CHARGE_FC * 1e-15, EQUATION_PULSE)
     logic = float(np.median(plot["v(vdd_logic)"]))
@@ -556,6 +864,16 @@ def equation_errors(params, plot):
         ours = find_peak(plot["time"], compiled, window, start, "positive", stop).amplitude
         theirs = find_peak(time, shaper, window, start, "positive", stop).amplitude
         errors[name] = abs(ours / theirs - 1) * 100
+
+    # COMPARATOR TRIP
+    difference = (float(np.median(plot["v(vref)"])) + params["baseline_offset"] + shaper
+                  - float(np.median(plot["v(vth)"])))
+    hit = integrate_comparator(params, time, difference, logic)
+    theirs = crossing(time, hit, logic / 2, EQUATION_PULSE)
+    ours = crossing(plot["time"], plot["v(hit)"], logic / 2, EQUATION_PULSE)
+    if theirs is None or ours is None:
+        raise SystemExit("the comparator did not trip on the bench pulse")
+    errors["trip"] = abs(ours - theirs) / (theirs - EQUATION_PULSE) * 100
     return errors
 
 
@@ -703,6 +1021,8 @@ def characterise(folder, header=None, netlist=None):
     folder = Path(folder)
     if header is None or netlist is None:
         header, netlist = environment()
+    if not re.search(r"^\.subckt\s+discriminator\s", Path(netlist).read_text(), re.M | re.I):
+        raise SystemExit(f"{netlist} holds no subcircuit discriminator, to which the model's comparator is fitted")
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     params = defaults()
     fitted = set()
@@ -728,6 +1048,18 @@ def characterise(folder, header=None, netlist=None):
     shifter = read_raw(folder / "shifter.raw")[-1]
     take(logic_width(shifter["v(shift_in)"], shifter["v(shift_out)"], float(np.median(shifter["v(vdd)"]))))
     take(hold_capacitance(complex(read_raw(folder / "hold_ac.raw")[-1]["i(vheld_hold)"][0])))
+
+    # DISCRIMINATOR
+    run_deck(folder, "comparator_ramp", comparator_ramp_deck(header, netlist))
+    load = read_raw(folder / "comparator_load.raw")[-1]
+    take(hit_resistance(load["i(i-sweep)"], load["v(hit_load)"]))
+    ramp = read_raw(folder / "comparator_ramp.raw")[-1]
+    comparator = ramp_figures(ramp)
+    run_deck(folder, "comparator_steps", comparator_step_deck(header, netlist, comparator["trip"]))
+    steps = read_raw(folder / "comparator_steps.raw")[-1]
+    comparator.update(step_figures(steps, comparator["trip"]))
+    logic = float(np.median(steps["v(vdd_logic)"]))
+    take(fit_comparator(params, comparator, comparator_windows(steps, ramp, comparator), logic))
 
     # FRONT END
     run_deck(folder, "front_end", front_end_deck(header, netlist))
@@ -811,8 +1143,21 @@ def main():
     figures = {"gain_error_pct": gain_error(model, transistor), "gain_mv_fc": model,
                "transistor_gain_mv_fc": transistor, "inl_pct": inl(swept, held),
                "held_full_scale_mv": held[-1] * 1e3, "equation_pulse_error_pct": errors["pulse"],
-               "equation_injection_error_pct": errors["injection"], "equation_error_pct": max(errors.values()),
-               "input_time_ns": input_time(params) * 1e9}
+               "equation_injection_error_pct": errors["injection"], "equation_trip_error_pct": errors["trip"],
+               "equation_error_pct": max(errors.values()), "input_time_ns": input_time(params) * 1e9}
+
+    # DISCRIMINATOR AND ITS MODEL
+    steps, ramp = (read_raw(folder / name)[-1] for name in ("comparator_steps.raw", "comparator_ramp.raw"))
+    comparator = ramp_figures(ramp)
+    comparator.update(step_figures(steps, comparator["trip"]))
+    modelled = model_comparator(params, comparator_windows(steps, ramp, comparator),
+                                float(np.median(steps["v(vdd_logic)"])), comparator["trip"])
+    levels, delays = comparator_errors(modelled, comparator)
+    figures.update({"discriminator_trip_mv": comparator["trip"] * 1e3,
+                    "discriminator_hysteresis_mv": (comparator["trip"] - comparator["release"]) * 1e3,
+                    **{f"discriminator_{delay_name(overdrive)}_ns": comparator[delay_name(overdrive)] * 1e9
+                       for overdrive in OVERDRIVES},
+                    "comparator_level_error_uv": levels * 1e6, "comparator_delay_error_pct": delays * 100})
     for name, value in figures.items():
         if not np.isfinite(value):
             raise SystemExit(f"{name} is not a number")

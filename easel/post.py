@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from easel.enc import enc
+from easel.enc import crossing_rate, enc, noise_variance, trigger_rate, trigger_threshold
 from easel.pulse import find_peak
 from easel.rawfile import read_raw
 
@@ -41,6 +41,7 @@ ELECTRON_FC = 1.602176634e-4
 # are renumbered, so the booster is found by its connections in the simulated netlist.
 NOISE_GROUPS = {"mirror": "onoise_n.xfront.xmirror.", "shot": "onoise_rshot"}
 BOOSTER = {"subckt": "rgc_core", "instance": "xfront.xrgc", "gate": "in", "model": "sg13_hv_pmos"}
+TRIGGER_LOW_THRESHOLD = 20e-3  # V above the baseline, the lowest vth
 
 
 def device_totals(names):
@@ -79,8 +80,18 @@ def noise(folder):
     time, shaper = waveform(folder / "noise_pulse.raw", "v(shaper_out)")
     peak = find_peak(time, shaper, BASELINE, PULSE_START, "positive")
     per_electron = peak.amplitude / CHARGE_FC * ELECTRON_FC
-    freq = spectra["frequency"]
-    figures = {"enc_e": enc(freq, spectra["onoise_spectrum"], per_electron)}
+    freq, density = spectra["frequency"], spectra["onoise_spectrum"]
+    figures = {"enc_e": enc(freq, density, per_electron)}
+
+    # NOISE TRIGGERS
+    # These figures are an estimate. Devices are silent in transient, so the rate of upward
+    # crossings comes from the .noise spectrum by Rice's formula, with the discriminator's
+    # offset budget added to the noise.
+    variance, rate = noise_variance(freq, density), crossing_rate(freq, density)
+    threshold = trigger_threshold(variance, rate)
+    figures.update({"noise_sigma_mv": variance**0.5 * 1e3, "crossing_rate_mhz": rate * 1e-6,
+                    "trigger_threshold_mv": threshold * 1e3, "trigger_threshold_e": threshold / per_electron,
+                    "trigger_rate_20mv_khz": float(trigger_rate(TRIGGER_LOW_THRESHOLD, variance, rate)) * 1e-3})
 
     booster = gate_devices(folder / "cells.spice", BOOSTER["subckt"], BOOSTER["gate"], BOOSTER["model"])
     groups = {"booster": [f"onoise_n.{BOOSTER['instance']}.{device}." for device in booster], **{
@@ -175,6 +186,12 @@ def channel(folder):
     if released is None:
         raise SystemExit("ready stayed high after start fell")
 
+    # DISCRIMINATOR CHECK
+    # hit_seen must be low before the injection and high at ready, set by the injected pulse.
+    seen = plot["v(hit_seen)"]
+    seen_before = sample(time, seen, fire - 0.1e-6) > logic / 2
+    seen_at_ready = sample(time, seen, ready + 0.5e-6) > logic / 2
+
     # IDLE POWER
     window = (time >= POWER_WINDOW[0]) & (time <= POWER_WINDOW[1])
     power = -(plot["v(vdd)"] * plot["i(vsupply)"] + plot["v(vdd_logic)"] * plot["i(vsupply_logic)"])
@@ -182,7 +199,8 @@ def channel(folder):
 
     return {"held_mv_fc": normal * 1e3 / CHARGE_FC, "test_error_pct": abs(test / normal - 1) * 100,
             "power_mw": idle * 1e3, "ready_release_us": (released - start_low) * 1e6,
-            "reset_delay_ns": (reset - EXTERNAL_RESET) * 1e9}
+            "reset_delay_ns": (reset - EXTERNAL_RESET) * 1e9,
+            "hit_seen_test": int(seen_at_ready and not seen_before)}
 
 
 SUPPLY_RAMP = 10e-6
@@ -221,8 +239,74 @@ def supply(folder):
             "step_fc_per_mv": step.amplitude / per_fc / SUPPLY_STEP_MV}
 
 
+# Event time and the time in ARMED before it, over which the detector must stay in reset
+SELF_TRIGGER_EVENTS = {"self_trigger": (9.2e-6, 1.4e-6), "self_trigger_late": (47.2e-6, 39.4e-6),
+                       "self_trigger_overload": (39.2e-6, 0.9e-6)}
+READ_AFTER_READY = 0.5e-6
+
+
+def self_triggered(folder, name):
+    """Self-triggered reading of one event against the normal-mode twin's reading."""
+    plot = read_raw(folder / f"{name}.raw")[-1]
+    time = plot["time"]
+    event, wait = SELF_TRIGGER_EVENTS[name]
+    logic = float(np.median(plot["v(vdd_logic)"]))
+    supply = float(np.median(plot["v(vdd)"]))
+
+    # ARMED HOLDS THE DETECTOR IN RESET
+    armed = (time >= event - wait) & (time <= event)
+    if not np.any(armed) or np.min(plot["v(xchan.pd_reset)"][armed]) < logic / 2:
+        raise SystemExit("the peak detector was out of reset in ARMED before the event")
+
+    # RELEASE BY THE DISCRIMINATOR
+    hit = crossing(time, plot["v(xchan.hit)"], logic / 2, after=event)
+    released = hit and crossing(time, plot["v(xchan.xfront.pd_rst)"], supply / 2, after=event, rising=False)
+    if released is None:
+        raise SystemExit("no hit released the peak detector")
+    held_at = crossing(time, plot["v(xchan.pd_hold)"], logic / 2, after=hit)
+    ready = held_at and crossing(time, plot["v(ready)"], logic / 2, after=held_at)
+    if ready is None:
+        raise SystemExit("ready never rose after the hit")
+    start = crossing(time, plot["v(start)"], logic / 2, after=ready)
+    ready_low = start and crossing(time, plot["v(ready)"], logic / 2, after=start, rising=False)
+    if ready_low is None:
+        raise SystemExit("ready stayed high after the reader raised start")
+
+    # READINGS
+    read = ready + READ_AFTER_READY
+    reading = sample(time, plot["v(held)"], read) - baseline(time, plot["v(shaper_out)"], event)
+    twin = sample(time, plot["v(held_twin)"], read) - baseline(time, plot["v(shaper_twin)"], event)
+    return {"held_error_pct": abs(reading / twin - 1) * 100, "held_mv": reading * 1e3, "twin_mv": twin * 1e3,
+            "release_path_ns": (released - hit) * 1e9, "release_after_event_ns": (released - event) * 1e9,
+            "hold_latency_us": (held_at - hit) * 1e6, "ready_release_ns": (ready_low - start) * 1e9}
+
+
+KICKBACK_WINDOW = 0.6e-6
+
+
+def kickback(folder):
+    plot = read_raw(folder / "kickback.raw")[-1]
+    time = plot["time"]
+    logic = float(np.median(plot["v(vdd_logic)"]))
+
+    # The figure means nothing unless the first discriminator switched both ways on the pulse
+    # and its twin never did.
+    rise = crossing(time, plot["v(hit)"], logic / 2, after=PULSE_START)
+    fall = rise and crossing(time, plot["v(hit)"], logic / 2, after=rise, rising=False)
+    if fall is None:
+        raise SystemExit("the discriminator did not switch up and down on the pulse")
+    if np.any(plot["v(hit_quiet)"][time > BASELINE[0]] < logic / 2):
+        raise SystemExit("the twin's discriminator switched")
+
+    difference = plot["v(shaper_out)"] - plot["v(shaper_quiet)"]
+    offset = baseline(time, difference, PULSE_START, (PULSE_START - BASELINE[0], PULSE_START - BASELINE[1]))
+    window = (time >= PULSE_START) & (time <= PULSE_START + KICKBACK_WINDOW)
+    return {"kickback_mv": float(np.max(np.abs(difference[window] - offset))) * 1e3}
+
+
 BENCHES = {"gain": gain, "noise": noise, "leak": leak, "inject": inject, "channel": channel, "startup": startup,
-           "supply": supply}
+           "supply": supply, "kickback": kickback,
+           **{name: (lambda folder, name=name: self_triggered(folder, name)) for name in SELF_TRIGGER_EVENTS}}
 
 
 def main(argv):

@@ -2,7 +2,7 @@ SEQUENCER_BUILD   := build/sequencer
 SEQUENCER_CELLDIR  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_LIBERTY  = $(SEQUENCER_CELLDIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_CELLS    = $(SEQUENCER_CELLDIR)/spice/sg13g2_stdcell.spice
-SEQUENCER_PORTS   := clk,rst_n,test,start,pd_reset_ext,pd_reset,pd_hold,inj_fire,ready
+SEQUENCER_PORTS   := clk,rst_n,test,start,pd_reset_ext,pd_reset,pd_hold,inj_fire,ready,self_trig,hit,hit_seen
 
 .PHONY: sequencer test-rtl
 

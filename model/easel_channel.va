@@ -4,9 +4,11 @@
 `include "disciplines.vams"
 
 module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_reset, pd_hold, inj_fire,
-                     vdd, vdd_logic, vss);
-    inout in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_reset, pd_hold, inj_fire, vdd, vdd_logic, vss;
-    electrical in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_reset, pd_hold, inj_fire, vdd, vdd_logic, vss;
+                     vth, hit, vdd, vdd_logic, vss);
+    inout in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_reset, pd_hold, inj_fire, vth, hit,
+          vdd, vdd_logic, vss;
+    electrical in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_reset, pd_hold, inj_fire, vth, hit,
+               vdd, vdd_logic, vss;
 
     // Internal states carry signal volts above the baseline, balanced in units of 1 S.
     electrical outp;   // transimpedance node, first Sallen-Key node
@@ -14,6 +16,8 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
     electrical amp;    // amplifier output
     electrical servo;  // baseline correction, as volts at outp
     electrical plate;  // injector bottom plate
+    electrical decision;  // comparator preamplifier, -1 to 1
+    electrical feedback;  // hysteresis feedback, 0 to 1 as hit
 
     // INPUT
     parameter real input_resistance = 270 from (0:inf);     // Ohm, sets the input time constant with the detector
@@ -50,6 +54,13 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
     parameter real droop_conductance = 0;                    // S, held towards vref, negative for creep
     parameter real reset_resistance = 2.5e3 from (0:inf);   // Ohm
 
+    // DISCRIMINATOR
+    parameter real comparator_offset = 0;                    // V, trip point minus vth
+    parameter real comparator_hysteresis = 5e-3 from [0:inf);  // V, trip minus release
+    parameter real comparator_width = 20e-3 from (0:inf);   // V, tanh scale of the preamplifier
+    parameter real comparator_time = 10e-9 from (0:inf);    // s, decision time constant
+    parameter real hit_resistance = 5e3 from (0:inf);       // Ohm, output resistance of hit
+
     // INJECTOR, LOGIC AND SUPPLIES
     parameter real injection_capacitance = 160e-15 from [0:inf);  // F
     parameter real plate_time = 300e-12 from (0:inf);       // s, bottom-plate edge
@@ -59,6 +70,11 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
 
     real signal, target, limited, error, scale, rate;
     real reset_level, hold_level, fire_level, plate_level, charge_error, charger;
+    real overdrive, hit_level;
+
+    // The output stage switches over 0.1 % of the decision swing, so hit is at half its
+    // swing where the decision crosses zero.
+    localparam real decision_knee = 1e-3;
 
     analog function real softplus;
         input value, width;
@@ -121,6 +137,13 @@ module easel_channel(in, shaper_out, held, vref, ibias, vinj_lo, vinj_hi, pd_res
         I(held, vss) <+ hold_capacitance*ddt(V(held, vss)) - charger;
         I(held, vref) <+ droop_conductance*V(held, vref);
         I(held, vref) <+ reset_level*V(held, vref)/reset_resistance;
+
+        // DISCRIMINATOR
+        overdrive = V(shaper_out, vth) - comparator_offset + comparator_hysteresis*V(feedback);
+        I(decision) <+ comparator_time*ddt(V(decision)) + V(decision) - tanh(overdrive/comparator_width);
+        hit_level = 0.5*(1 + tanh(V(decision)/decision_knee));
+        I(feedback) <+ comparator_time*ddt(V(feedback)) + V(feedback) - hit_level;
+        I(hit, vss) <+ (V(hit, vss) - hit_level*V(vdd_logic, vss))/hit_resistance;
 
         // BIAS AND SUPPLY
         I(ibias, vss) <+ V(ibias, vss)/bias_resistance;

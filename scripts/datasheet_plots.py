@@ -11,11 +11,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from easel.enc import enc  # noqa: E402
+from easel.enc import (DISCRIMINATOR_OFFSET, TRIGGER_RATE, crossing_rate, enc, noise_variance,  # noqa: E402
+                       trigger_rate, trigger_threshold)
 from easel.model import CHARGE_FC, FIT_CHARGE_FC, LARGE_CHARGE_FC, ELECTRON_FC, inl, inl_points  # noqa: E402
 from easel.post import BASELINE, PULSE_START  # noqa: E402
 from easel.pulse import find_peak  # noqa: E402
 from easel.rawfile import read_raw  # noqa: E402
+from easel import self_trigger_curves as curves  # noqa: E402
 
 CORNERS = ["tt_27C_3v3", "ss_m40C_3v0", "ff_85C_3v6", "sf_m40C_3v6"]
 TYPICAL = CORNERS[0]
@@ -96,6 +98,37 @@ def noise_spectrum(run, table, out, label):
     save(figure, out / "noise_spectrum.png", label)
 
 
+# NOISE TRIGGERS
+def noise_triggers(run, out, label):
+    folder = point(run, "noise", TYPICAL)
+    spectra = read_raw(folder / "noise_spectra.raw")[-1]
+    plot = read_raw(folder / "noise_pulse.raw")[-1]
+    peak = find_peak(plot["time"], plot["v(shaper_out)"], BASELINE, PULSE_START, "positive")
+    per_electron = peak.amplitude / CHARGE_FC * ELECTRON_FC
+    freq, density = spectra["frequency"], spectra["onoise_spectrum"]
+    variance, rate = noise_variance(freq, density), crossing_rate(freq, density)
+    threshold = trigger_threshold(variance, rate)
+
+    levels = np.linspace(0, 1.5 * threshold, 301)
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    axis.semilogy(levels * 1e3, trigger_rate(levels, variance, rate),
+                  label=f"noise {variance**0.5 * 1e3:.2f} mV and offset {DISCRIMINATOR_OFFSET * 1e3:.0f} mV rms")
+    axis.semilogy(levels * 1e3, trigger_rate(levels, variance, rate, offset=0), "--", label="noise alone")
+    axis.axvline(threshold * 1e3, color="k", lw=0.8)
+    axis.axhline(TRIGGER_RATE, color="k", lw=0.8, ls=":")
+    axis.set_ylim(1e-3, 2 * rate)
+    axis.set_xlabel("threshold above the baseline (mV)")
+    axis.set_ylabel("noise triggers (Hz), estimate")
+    axis.set_title(f"Noise triggers from .noise, {TYPICAL}: {TRIGGER_RATE:g} Hz at {threshold * 1e3:.1f} mV "
+                   f"({threshold / per_electron:.0f} e-), ν0 {rate / 1e6:.2f} MHz", fontsize=9)
+    electrons = axis.secondary_xaxis("top", functions=(lambda mv: mv * 1e-3 / per_electron / 1e3,
+                                                       lambda ke: ke * 1e3 * per_electron * 1e3))
+    electrons.set_xlabel("threshold (thousand electrons)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    save(figure, out / "noise_triggers.png", label)
+
+
 # CORNERS
 def corners(table, out, label):
     gain = [row_at(table, "gain", corner) for corner in CORNERS]
@@ -138,17 +171,63 @@ def held_transfer(run, out, label):
     save(figure, out / "held_vs_charge.png", label)
 
 
+# SELF-TRIGGERED READOUT
+def self_trigger_curves(run, out, label):
+    figures = curves.run_figures(run)
+    corners = [corner for corner in CORNERS if corner in figures] + sorted(set(figures) - set(CORNERS))
+    ratios, waits, delays = (np.array(keys) for keys in (curves.AMPLITUDE_RATIOS, curves.SETTLE_WAITS_US,
+                                                          curves.PILEUP_DELAYS_US))
+    panels = {
+        "self_trigger_threshold.png": (
+            "Threshold charge of the discriminator", "vth above vref (mV)", "smallest charge that fires (fC)",
+            np.array(curves.THRESHOLDS_MV), lambda found: curves.curve(
+                found, curves.THRESHOLDS_MV, lambda mv: f"threshold_{mv}mv_fc")),
+        "self_trigger_near_threshold.png": (
+            f"Held value near the threshold, vth at vref + {curves.AMPLITUDE_THRESHOLD_MV} mV",
+            "charge / threshold charge", "self-triggered against twin (%)", ratios, lambda found: curves.curve(
+                found, curves.AMPLITUDE_RATIOS, lambda ratio: f"{curves.amplitude_name(ratio)}_error_pct")),
+        "self_trigger_settle.png": (
+            f"{curves.EVENT_FC:g} fC event after a {curves.OVERLOAD_FC:g} fC overload", "time after the overload (us)",
+            "held against twin alone (%)", waits, lambda found: curves.curve(
+                found, curves.SETTLE_WAITS_US, lambda wait: f"{curves.settle_name(wait)}_error_pct")),
+        "self_trigger_pileup.png": (
+            f"Second {curves.EVENT_FC:g} fC event before the hold", "delay of the second event (us)",
+            "held against one event (%)", delays, lambda found: curves.curve(
+                found, curves.PILEUP_DELAYS_US, lambda delay: f"{curves.pileup_name(delay)}_held_pct")),
+    }
+    for name, (title, xlabel, ylabel, keys, points) in panels.items():
+        figure, axis = plt.subplots(figsize=(4.6, 3.2))
+        for corner in corners:
+            axis.plot(keys, points(figures[corner]), "o-", ms=3, label=corner)
+        if name == "self_trigger_settle.png":
+            # The first event that the sequencer accepts comes after the overload's readout
+            # (about 5 us) and the 20 us of SETTLE.
+            axis.axvspan(25, 30, color="0.85", label="first event accepted")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(ylabel)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+        save(figure, out / name, label)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from one signoff run of signoff/easel.toml.")
     parser.add_argument("run", type=Path, help="the run's out folder, e.g. build/signoff/easel")
     parser.add_argument("out", type=Path)
     parser.add_argument("--name", help="how the run is named on the plots, e.g. the commit it ran on")
+    parser.add_argument("--self-trigger-curves", action="store_true",
+                        help="draw only the self-triggered readout curves from a run of make self-trigger-curves")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    table = values(args.run)
     label = args.name or str(args.run)
+    if args.self_trigger_curves:
+        self_trigger_curves(args.run, args.out, label)
+        return
+    table = values(args.run)
     shaper_pulses(args.run, args.out, label)
     noise_spectrum(args.run, table, args.out, label)
+    noise_triggers(args.run, args.out, label)
     corners(table, args.out, label)
     held_transfer(args.run, args.out, label)
 

@@ -1,8 +1,8 @@
 * easel-scint analog channel as its Verilog-A model, fitted parameters from a .param file
 
 .subckt front_end_model in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire
-+ vdd vdd_logic vss
-nchannel in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vdd vdd_logic vss
++ vth hit vdd vdd_logic vss
+nchannel in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vth hit vdd vdd_logic vss
 + easel_channel_fitted
 .model easel_channel_fitted easel_channel
 + input_resistance={model_input_resistance}
@@ -32,6 +32,11 @@ nchannel in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire
 + hold_capacitance={model_hold_capacitance}
 + droop_conductance={model_droop_conductance}
 + reset_resistance={model_reset_resistance}
++ comparator_offset={model_comparator_offset}
++ comparator_hysteresis={model_comparator_hysteresis}
++ comparator_width={model_comparator_width}
++ comparator_time={model_comparator_time}
++ hit_resistance={model_hit_resistance}
 + injection_capacitance={model_injection_capacitance}
 + plate_time={model_plate_time}
 + logic_width={model_logic_width}

@@ -55,6 +55,12 @@ def test_channel_reads_held_against_the_baseline():
     assert figures["power_mw"] == pytest.approx(1.662, abs=0.001)
     assert figures["ready_release_us"] == pytest.approx(2.0, abs=0.002)
     assert figures["reset_delay_ns"] == pytest.approx(12.0, abs=0.2)
+    assert figures["hit_seen_test"] == 1
+
+
+@pytest.mark.parametrize("case", ["channel_unseen", "channel_seen_early", "channel_seen_lost"])
+def test_channel_hit_seen_needs_the_injected_hit(case):
+    assert post.channel(CASES / case)["hit_seen_test"] == 0
 
 
 def test_startup_settling_and_end_gain():
@@ -96,3 +102,31 @@ def test_booster_found_by_its_gate_and_missing_one_fails():
     assert post.gate_devices(cells, "rgc_core", "in", "sg13_hv_pmos") == ["x0", "x3"]
     with pytest.raises(SystemExit):
         post.gate_devices(cells, "rgc_core", "vbp_in", "sg13_hv_pmos")
+
+
+def test_kickback_against_the_twin():
+    assert post.kickback(CASES / "kickback")["kickback_mv"] == pytest.approx(0.3, abs=0.005)
+    assert post.kickback(CASES / "kickback_negative")["kickback_mv"] == pytest.approx(0.6, abs=0.005)
+
+
+@pytest.mark.parametrize("case", ["kickback_twin_switches", "kickback_no_switch"])
+def test_kickback_needs_one_switching_discriminator(case):
+    with pytest.raises(SystemExit):
+        post.kickback(CASES / case)
+
+
+def test_self_triggered_reading_against_the_twin():
+    figures = post.self_triggered(CASES / "self_trigger", "self_trigger")
+    assert figures["held_error_pct"] == pytest.approx(100 * (1 - 168 / 170), abs=1e-3)
+    assert figures["held_mv"] == pytest.approx(168.0, abs=0.01)
+    assert figures["twin_mv"] == pytest.approx(170.0, abs=0.01)
+    assert figures["release_path_ns"] == pytest.approx(7.0, abs=0.05)
+    assert figures["release_after_event_ns"] == pytest.approx(58.2, abs=0.05)
+    assert figures["hold_latency_us"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["ready_release_ns"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["self_trigger_early_release", "self_trigger_no_hit"])
+def test_self_triggered_needs_reset_in_armed_and_a_hit(case):
+    with pytest.raises(SystemExit):
+        post.self_triggered(CASES / case, "self_trigger")

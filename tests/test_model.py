@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from easel import model
+from easel.post import crossing
 
 
 def softplus(value, width):
@@ -23,7 +24,7 @@ def test_source_is_continuous_time():
 def test_wrapper_passes_every_model_parameter():
     names = list(model.defaults())
     assert model.wrapper_names() == names
-    assert len(names) == len(set(names)) == 32
+    assert len(names) == len(set(names)) == 37
 
 
 def test_parameter_file(tmp_path):
@@ -229,24 +230,194 @@ def test_equations_carry_the_injected_charge():
     assert injected.max() == pytest.approx(pulse.max() * params["injection_capacitance"] * 0.1 / 16e-15, rel=0.01)
 
 
-def equation_plot(params, scale):
-    time = np.arange(0, model.EQUATION_STOP, 0.5e-9)
+EQUATION_PARAMS = {**model.defaults(), "slew_rise": 1e9, "slew_fall": 1e9}
+
+
+@pytest.fixture(scope="module")
+def equation_plot():
+    """A model_equations run as the equations themselves give it, vth 50 mV above vref."""
+    params = EQUATION_PARAMS
+    time = np.arange(0, model.EQUATION_STOP, model.EQUATION_STEP)
     fire = 1.2 * np.clip((time - model.EQUATION_INJECTION) / 1e-9, 0, 1)
     current = model.bench_current(time, model.CHARGE_FC * 1e-15, model.EQUATION_PULSE)
     plate = 0.1 * 0.5 * (1 + np.tanh((fire - 0.6) / params["logic_width"]))
     shaper = model.integrate_equations(params, time, current, plate)
-    return {"time": time, "v(shaper_out)": 1.2 + scale * shaper, "v(vref)": np.full(time.size, 1.2),
+    hit = model.integrate_comparator(params, time, params["baseline_offset"] + shaper - 0.05, 1.2)
+    return {"time": time, "v(shaper_out)": 1.2 + shaper, "v(vref)": np.full(time.size, 1.2),
             "v(inj_fire)": fire, "v(vdd_logic)": np.full(time.size, 1.2), "v(vinj_lo)": np.full(time.size, 1.0),
-            "v(vinj_hi)": np.full(time.size, 1.1)}
+            "v(vinj_hi)": np.full(time.size, 1.1), "v(vth)": np.full(time.size, 1.25), "v(hit)": hit}
 
 
-def test_equation_errors_of_an_exact_and_a_doubled_run():
-    params = {**model.defaults(), "slew_rise": 1e9, "slew_fall": 1e9}
-    exact = model.equation_errors(params, equation_plot(params, 1.0))
-    assert exact["pulse"] < 0.2 and exact["injection"] < 0.2
-    doubled = model.equation_errors(params, equation_plot(params, 2.0))
+def test_equation_errors_of_an_exact_and_a_doubled_run(equation_plot):
+    exact = model.equation_errors(EQUATION_PARAMS, equation_plot)
+    assert exact["pulse"] < 0.2 and exact["injection"] < 0.2 and exact["trip"] < 0.2
+    doubled = model.equation_errors(EQUATION_PARAMS, {**equation_plot,
+                                                      "v(shaper_out)": 2 * equation_plot["v(shaper_out)"] - 1.2})
     assert doubled["pulse"] == pytest.approx(100, rel=0.01)
     assert doubled["injection"] == pytest.approx(100, rel=0.01)
+
+
+def test_equation_error_of_a_late_trip(equation_plot):
+    # The 16 fC pulse crosses 50 mV about 40 ns after its start, so hit 2 ns late reads about 5 %.
+    time = equation_plot["time"]
+    trip = crossing(time, equation_plot["v(hit)"], 0.6, model.EQUATION_PULSE) - model.EQUATION_PULSE
+    assert 30e-9 < trip < 80e-9
+    late = model.equation_errors(EQUATION_PARAMS, {**equation_plot,
+                                                   "v(hit)": np.interp(time - 2e-9, time, equation_plot["v(hit)"])})
+    assert late["trip"] == pytest.approx(2e-9 / trip * 100, rel=0.01)
+    assert late["pulse"] < 0.2
+
+
+# DISCRIMINATOR
+def comparator_params(**values):
+    return {**model.defaults(), "comparator_offset": 0.0, "comparator_hysteresis": 0.0, "comparator_width": 20e-3,
+            "comparator_time": 10e-9, "hit_resistance": 1.0, **values}
+
+
+def step_input(time, start, below, above):
+    return np.where(time >= start, above, below)
+
+
+@pytest.mark.parametrize("offset, resistance, expected", [
+    # tau ln((tanh(e1/w) - tanh(e0/w)) / tanh(e1/w)) for a step from e0 to e1 about the offset,
+    # and RC ln 2 more for hit through its output resistance into 20 fF
+    (0.0, 1.0, 10e-9 * np.log((np.tanh(0.5) + np.tanh(1.0)) / np.tanh(0.5))),
+    (5e-3, 1.0, 10e-9 * np.log((np.tanh(0.25) + np.tanh(1.25)) / np.tanh(0.25))),
+    (0.0, 0.5e6, 10e-9 * np.log((np.tanh(0.5) + np.tanh(1.0)) / np.tanh(0.5)) + 10e-9 * np.log(2)),
+])
+def test_comparator_delay_of_a_single_pole(offset, resistance, expected):
+    # From 20 mV below vth to 10 mV above it: 9.74 ns with no offset, 14.96 ns with 5 mV
+    time = np.arange(0, 100e-9, 0.01e-9)
+    difference = step_input(time, 20e-9, -20e-3, 10e-3)
+    params = comparator_params(comparator_offset=offset, hit_resistance=resistance)
+    hit = model.integrate_comparator(params, time, difference, 1.2)
+    assert model.trip_delay(time, difference, hit, 1.2, 0.0, 10e-9) == pytest.approx(expected, rel=5e-3)
+
+
+def slow_ramp(params):
+    # 0.2 mV/us up and down, slow enough that the comparator's lag stays under 0.02 mV
+    time = np.linspace(0, 200e-6, 40001)
+    difference = np.interp(time, [0, 100e-6, 200e-6], [-10e-3, 10e-3, -10e-3])
+    hit = model.integrate_comparator(params, time, difference, 1.2, max_step=20e-9)
+    return model.ramp_levels(time, difference, hit, 1.2)
+
+
+def test_comparator_with_hysteresis_trips_at_its_offset_and_releases_below():
+    # The output stage's finite gain moves each fold by about 0.1 mV towards the other.
+    levels = slow_ramp(comparator_params(comparator_offset=2e-3, comparator_hysteresis=6e-3))
+    assert 1.7e-3 < levels["trip"] < 2e-3
+    assert -4e-3 < levels["release"] < -3.7e-3
+
+
+def test_comparator_without_hysteresis_trips_at_its_offset():
+    levels = slow_ramp(comparator_params(comparator_offset=-3e-3))
+    assert levels["trip"] == pytest.approx(-3e-3, abs=0.02e-3)
+    assert levels["release"] == pytest.approx(-3e-3, abs=0.02e-3)
+
+
+def comparator_plots(trip, release, delays, logic=1.2):
+    """Bench plots of a discriminator whose hit switches at the given levels and delays."""
+    threshold = model.VREF + model.COMPARATOR_THRESHOLD
+    stop = model.RAMP_START + 2 * model.RAMP_TIME
+    time = np.linspace(0, stop, 61001)
+    ramp = threshold + np.interp(time, [0, model.RAMP_START, model.RAMP_START + model.RAMP_TIME, stop],
+                                 [-30e-3, -30e-3, 30e-3, -30e-3])
+    up = model.RAMP_START + (trip + 30e-3) / 2e3
+    down = model.RAMP_START + model.RAMP_TIME + (30e-3 - release) / 2e3
+    hit_ramp = logic * ((time > up) & (time < down))
+    step_time = np.arange(0, model.STEP_STOP, 0.1e-9)
+    step = np.full(step_time.size, model.VREF)
+    hit_step = np.zeros(step_time.size)
+    for start, overdrive, delay in zip(model.STEP_STARTS, model.OVERDRIVES, delays):
+        high = (step_time >= start) & (step_time < start + model.STEP_LENGTH / 2)
+        step[high] = threshold + trip + overdrive
+        hit_step[(step_time > start + delay) & (step_time < start + model.STEP_LENGTH / 2 + 5e-9)] = logic
+    steps = {"time": step_time, "v(step)": step, "v(vth_step)": np.full(step_time.size, threshold),
+             "v(hit_step)": hit_step, "v(vdd_logic)": np.full(step_time.size, logic)}
+    ramps = {"time": time, "v(ramp)": ramp, "v(vth_ramp)": np.full(time.size, threshold), "v(hit_ramp)": hit_ramp,
+             "v(vdd_logic)": np.full(time.size, logic)}
+    return steps, ramps
+
+
+def test_comparator_figures_of_known_edges():
+    steps, ramp = comparator_plots(3e-3, -2e-3, (40e-9, 12e-9))
+    levels = model.ramp_figures(ramp)
+    assert levels["trip"] == pytest.approx(3e-3, abs=0.01e-3)
+    assert levels["release"] == pytest.approx(-2e-3, abs=0.01e-3)
+    delays = model.step_figures(steps, levels["trip"])
+    assert delays["delay_10mv"] == pytest.approx(40e-9, abs=0.1e-9)
+    assert delays["delay_100mv"] == pytest.approx(12e-9, abs=0.1e-9)
+    with pytest.raises(SystemExit, match="did not trip"):
+        model.step_figures(comparator_plots(3e-3, -2e-3, (0.5e-6, 12e-9))[0], 3e-3)
+    with pytest.raises(SystemExit, match="did not trip and release"):
+        model.ramp_figures(comparator_plots(3e-3, -40e-3, (40e-9, 12e-9))[1])
+
+
+def test_comparator_guess_of_a_single_pole():
+    width, tau, trip = 30e-3, 12e-9, 1e-3
+    below = np.tanh(-(model.COMPARATOR_THRESHOLD + trip) / width)
+    delays = [tau * np.log((np.tanh(overdrive / width) - below) / np.tanh(overdrive / width))
+              for overdrive in model.OVERDRIVES]
+    guess = model.comparator_guess({"trip": trip, "delay_10mv": delays[0], "delay_100mv": delays[1]})
+    assert guess[0] == pytest.approx(width, rel=0.03)
+    assert guess[1] == pytest.approx(tau, rel=0.03)
+
+
+def test_comparator_fit_recovers_a_known_comparator():
+    truth = comparator_params(comparator_offset=2e-3, comparator_hysteresis=5e-3, comparator_width=40e-3,
+                              comparator_time=15e-9, hit_resistance=5e3)
+    steps, ramp = comparator_plots(2e-3, -3e-3, (40e-9, 12e-9))
+    windows = model.comparator_windows(steps, ramp, {"trip": 2e-3, "release": -3e-3, "delay_10mv": 100e-9,
+                                                     "delay_100mv": 100e-9})
+    figures = model.model_comparator(truth, windows, 1.2, 2e-3)
+    fitted = model.fit_comparator({**model.defaults(), "hit_resistance": 5e3}, figures,
+                                  model.comparator_windows(steps, ramp, figures), 1.2)
+    for name in ("comparator_offset", "comparator_hysteresis"):
+        assert fitted[name] == pytest.approx(truth[name], abs=0.02e-3), name
+    for name in ("comparator_width", "comparator_time"):
+        assert fitted[name] == pytest.approx(truth[name], rel=0.02), name
+
+
+def test_comparator_errors_take_the_worst_both_ways():
+    measured = {"trip": 3e-3, "release": -2e-3, "delay_10mv": 40e-9, "delay_100mv": 10e-9}
+    modelled = {"trip": 3.1e-3, "release": -2.3e-3, "delay_10mv": 38e-9, "delay_100mv": 10.2e-9}
+    assert model.comparator_errors(modelled, measured) == pytest.approx((0.3e-3, 0.05))
+    swapped = {**modelled, "trip": 2.5e-3, "release": -2.1e-3, "delay_10mv": 40.4e-9, "delay_100mv": 9.3e-9}
+    assert model.comparator_errors(swapped, measured) == pytest.approx((0.5e-3, 0.07))
+
+
+def test_hit_resistance_of_a_loaded_output():
+    current = np.linspace(-2e-6, 2e-6, 21)
+    assert model.hit_resistance(current, 1.2 + 8e3 * current)["hit_resistance"] == pytest.approx(8e3)
+    with pytest.raises(SystemExit, match="hit fell"):
+        model.hit_resistance(current, 1.2 - 8e3 * current)
+
+
+# FRONT-END INSTANCES
+def test_instances_follow_the_port_list(tmp_path):
+    line, extra = model.front_end_instance(model.WRAPPER, "front_end_model")
+    assert line.split() == ["xfront", "in", "shaper_out", "held", "vref", "ibias", "vinj_lo", "vinj_hi", "pd_reset",
+                            "pd_hold", "inj_fire", "+", "vth", "hit", "vdd", "vdd_logic", "0", "front_end_model"]
+    assert "chit_load hit 0 2e-14" in extra
+
+    old = tmp_path / "old.spice"
+    old.write_text(".subckt front_end in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire\n"
+                   "+ vdd vdd_logic vss\n.ends\n")
+    line, extra = model.front_end_instance(old, "front_end", pd_hold="logic_in")
+    assert line.split()[-6:] == ["inj_fire", "+", "vdd", "vdd_logic", "0", "front_end"]
+    assert line.split()[9] == "logic_in" and extra == ""
+
+    odd = tmp_path / "odd.spice"
+    odd.write_text(".subckt front_end in shaper_out self_trig vss\n.ends\n")
+    with pytest.raises(SystemExit, match="self_trig"):
+        model.front_end_instance(odd, "front_end")
+
+
+def test_characterisation_needs_the_discriminator(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt shaper in out vref ib vdd vss\n.ends\n")
+    with pytest.raises(SystemExit, match="discriminator"):
+        model.characterise(tmp_path, tmp_path / "header.spice", netlist)
 
 
 # FIGURES

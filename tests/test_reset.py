@@ -24,7 +24,8 @@ def test_sequencer_leaves_no_output_unknown():
 
 
 @pytest.mark.parametrize("case, output", [("unreset_hold.sv", "pd_hold"),
-                                          ("floating_ready.sv", "ready")])
+                                          ("floating_ready.sv", "ready"),
+                                          ("unreset_hit_seen.sv", "hit_seen")])
 def test_one_unknown_output_counts_one(case, output):
     result = run_reset(CASES / case)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -15,7 +15,9 @@ export SYNTH_ARGS = -nofsm
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.2
+# Hold is repaired on global-route parasitics and the routed slack lands a few ps either side
+# of the margin, so the margin sits 50 ps above the 0.2 ns that the routed slack must keep.
+export HOLD_SLACK_MARGIN = 0.25
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35

@@ -128,12 +128,13 @@ def step(time, at, low, high, edge=20e-9):
     return low + (high - low) * np.clip((time - at) / edge, 0, 1)
 
 
-def channel():
+def channel(name="channel", seen_rise=62.1e-6, seen_fall=None):
     # Shaper baseline 1.205 V. held creeps to 1.23 V before the 7.5 us event and reads
     # 1.36 V after it (155 mV, 9.6875 mV/fC), then 124 mV over the baseline at ready
     # (20 % low). Logic edges take 20 ns, so their half levels are 10 ns after they start.
     # pd_reset crosses 12 ns after the external reset at 4.3 us, ready falls 2 us after
-    # start, and the supplies draw 0.5 mA at 3.3 V and 10 uA at 1.2 V.
+    # start, and the supplies draw 0.5 mA at 3.3 V and 10 uA at 1.2 V. hit_seen rises at
+    # seen_rise (after the injection at 62 us in the good case) and falls at seen_fall.
     time = grid((0, 80e-6, 401), (4.29e-6, 4.34e-6, 26), (61.98e-6, 62.04e-6, 31),
                 (64.98e-6, 65.04e-6, 31), (76.58e-6, 76.64e-6, 31), (78.58e-6, 78.64e-6, 31))
     shaper = 1.205 + pulse(time, 7.5e-6, 0.16) + pulse(time, 62e-6, 0.128)
@@ -146,11 +147,61 @@ def channel():
     fire = step(time, 62e-6, 0, 1.2) - step(time, 66e-6, 0, 1.2)
     ready = step(time, 65e-6, 0, 1.2) - step(time, 78.6e-6, 0, 1.2)
     start = step(time, 15e-6, 0, 1.2) - step(time, 76.6e-6, 0, 1.2)
+    seen = step(time, seen_rise, 0, 1.2) if seen_rise is not None else np.zeros(time.size)
+    if seen_fall is not None:
+        seen = np.maximum(seen - step(time, seen_fall, 0, 1.2), 0)
     vectors = {"v(held)": held, "v(shaper_out)": shaper, "v(ready)": ready, "v(start)": start,
-               "v(xchan.inj_fire)": fire, "v(xchan.pd_reset)": reset,
+               "v(xchan.inj_fire)": fire, "v(xchan.pd_reset)": reset, "v(hit_seen)": seen,
                "v(vdd)": np.full(time.size, 3.3), "v(vdd_logic)": np.full(time.size, 1.2),
                "i(vsupply)": np.full(time.size, -0.5e-3), "i(vsupply_logic)": np.full(time.size, -10e-6)}
-    write(HERE / "channel" / "channel.raw", "Transient Analysis", ("time", time), vectors)
+    write(HERE / name / "channel.raw", "Transient Analysis", ("time", time), vectors)
+
+
+def kickback(name, glitch=0.3e-3, twin_switches=False, switches=True):
+    # Two shaper outputs with a 16 fC pulse at 1 us, 5 mV apart at rest. The first carries a
+    # glitch of the given height, a 20 ns triangle at 1.05 us, where its hit rises, and the rise
+    # comes back 0.4 us later. The twin's hit stays high unless twin_switches.
+    time = grid((0, 1.6e-6, 1601), (1.04e-6, 1.08e-6, 81))
+    shaper = 1.2 + pulse(time, 1e-6, 0.16)
+    glitch_shape = glitch * np.clip(1 - np.abs(time - 1.06e-6) / 10e-9, 0, None)
+    hit = step(time, 1.05e-6, 0, 1.2) - step(time, 1.25e-6, 0, 1.2) if switches else np.zeros(time.size)
+    twin = np.full(time.size, 1.2)
+    if twin_switches:
+        twin = twin - step(time, 1.3e-6, 0, 1.2)
+    write(HERE / name / "kickback.raw", "Transient Analysis", ("time", time),
+          {"v(shaper_out)": shaper + glitch_shape, "v(shaper_quiet)": shaper - 5e-3, "v(hit)": hit,
+           "v(hit_quiet)": twin, "v(vdd_logic)": np.full(time.size, 1.2)})
+
+
+def self_trigger(name, early_release=False, hit=True):
+    # Event at 9.2 us on a 1.2 V baseline. hit crosses half of 1.2 V at 9.2512 us, pd_rst
+    # (3.3 V) falls through 1.65 V at 9.2582 us, pd_hold rises through 0.6 V at 12.2512 us,
+    # ready at 13.2512 us, start at 13.9012 us and ready falls at 13.9022 us. Logic edges
+    # take 2 ns, so each crosses its half level 1 ns after it starts. held reads 168 mV
+    # over the baseline and the twin 170 mV (1.1765 % apart). With early_release the
+    # detector leaves reset at 8.5 us, inside ARMED.
+    time = grid((0, 14.5e-6, 1451), (9.24e-6, 9.27e-6, 301), (12.24e-6, 12.26e-6, 201),
+                (13.24e-6, 13.26e-6, 201), (13.89e-6, 13.91e-6, 201))
+    base = 1.2
+    shaper = base + pulse(time, 9.2e-6, 0.17)
+    twin_shaper = base + pulse(time, 9.2e-6, 0.17)
+    edge = 2e-9
+    hit_v = (step(time, 9.2502e-6, 0, 1.2, edge) - step(time, 9.5e-6, 0, 1.2, edge)) if hit else np.zeros(time.size)
+    release = 8.5e-6 if early_release else 9.2502e-6
+    reset = 1.2 - step(time, release, 0, 1.2, edge)
+    reset = np.maximum(reset, step(time, 1.0e-6, 0, 1.2, edge) - step(time, 1.5e-6, 0, 1.2, edge))
+    reset = np.where(time < 1.0e-6, 0.0, reset)
+    reset_high = 3.3 - step(time, 9.2572e-6, 0, 3.3, edge)
+    hold = step(time, 12.2502e-6, 0, 1.2, edge)
+    ready = step(time, 13.2502e-6, 0, 1.2, edge) - step(time, 13.9012e-6, 0, 1.2, edge)
+    start = step(time, 13.9002e-6, 0, 1.2, edge)
+    held = np.where(time > 9.4e-6, base + 0.168, base)
+    held_twin = np.where(time > 9.4e-6, base + 0.170, base)
+    write(HERE / name / "self_trigger.raw", "Transient Analysis", ("time", time),
+          {"v(held)": held, "v(shaper_out)": shaper, "v(held_twin)": held_twin, "v(shaper_twin)": twin_shaper,
+           "v(ready)": ready, "v(start)": start, "v(xchan.hit)": hit_v, "v(xchan.pd_reset)": reset,
+           "v(xchan.pd_hold)": hold, "v(xchan.xfront.pd_rst)": reset_high,
+           "v(vdd)": np.full(time.size, 3.3), "v(vdd_logic)": np.full(time.size, 1.2)})
 
 
 def startup(name, final=1.2, amplitude=0.16):
@@ -171,5 +222,15 @@ if __name__ == "__main__":
     inject()
     supply()
     channel()
+    channel("channel_unseen", seen_rise=None)
+    channel("channel_seen_early", seen_rise=40e-6)
+    channel("channel_seen_lost", seen_fall=64e-6)
+    self_trigger("self_trigger")
+    self_trigger("self_trigger_early_release", early_release=True)
+    self_trigger("self_trigger_no_hit", hit=False)
+    kickback("kickback")
+    kickback("kickback_negative", glitch=-0.6e-3)
+    kickback("kickback_twin_switches", twin_switches=True)
+    kickback("kickback_no_switch", switches=False)
     startup("startup")
     startup("startup_rail", final=3.0)

@@ -46,4 +46,5 @@ if [ "$found" -ne "$count" ]; then
     echo "run_tb: $found FAIL lines against a count of $count" >&2
     exit 1
 fi
+echo "unlisted_failures = $unlisted"
 [ "$unlisted" -eq 0 ]

@@ -12,10 +12,12 @@ module tb_reset;
     logic test = 1'bx;
     logic start = 1'bx;
     logic pd_reset_ext = 1'bx;
-    wire  pd_reset, pd_hold, inj_fire, ready;
+    logic self_trig = 1'bx;
+    logic hit = 1'bx;
+    wire  pd_reset, pd_hold, inj_fire, ready, hit_seen;
 
     int   seed = 20517;
-    bit   [3:0] unknown = 4'b0000;      // {pd_reset, pd_hold, inj_fire, ready}
+    bit   [4:0] unknown = 5'b00000;     // {pd_reset, pd_hold, inj_fire, ready, hit_seen}
     int   count;
 
     tm_sequencer dut (
@@ -27,7 +29,10 @@ module tb_reset;
         .pd_reset     (pd_reset),
         .pd_hold      (pd_hold),
         .inj_fire     (inj_fire),
-        .ready        (ready)
+        .ready        (ready),
+        .self_trig    (self_trig),
+        .hit          (hit),
+        .hit_seen     (hit_seen)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -43,6 +48,8 @@ module tb_reset;
             test = $random(seed);
             start = $random(seed);
             pd_reset_ext = $random(seed);
+            self_trig = $random(seed);
+            hit = $random(seed);
         end
 
         // RESET
@@ -51,6 +58,8 @@ module tb_reset;
         test = 1'b0;
         start = 1'b0;
         pd_reset_ext = 1'b0;
+        self_trig = 1'b0;
+        hit = 1'b0;
         repeat (RESET_CLOCKS) @(posedge clk);
         #240 rst_n = 1'b1;
 
@@ -59,12 +68,13 @@ module tb_reset;
         repeat (SETTLE_CLOCKS) begin
             @(negedge clk);
             unknown |= {$isunknown(pd_reset), $isunknown(pd_hold), $isunknown(inj_fire),
-                        $isunknown(ready)};
+                        $isunknown(ready), $isunknown(hit_seen)};
         end
-        if (unknown[3]) $display("unknown after reset: pd_reset");
-        if (unknown[2]) $display("unknown after reset: pd_hold");
-        if (unknown[1]) $display("unknown after reset: inj_fire");
-        if (unknown[0]) $display("unknown after reset: ready");
+        if (unknown[4]) $display("unknown after reset: pd_reset");
+        if (unknown[3]) $display("unknown after reset: pd_hold");
+        if (unknown[2]) $display("unknown after reset: inj_fire");
+        if (unknown[1]) $display("unknown after reset: ready");
+        if (unknown[0]) $display("unknown after reset: hit_seen");
         count = $countones(unknown);
         $display("unknown_outputs = %0d", count);
         $finish;

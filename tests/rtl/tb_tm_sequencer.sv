@@ -14,22 +14,30 @@ module tb_tm_sequencer;
 
     localparam logic [39:0] RELEASE_PHASES = {10'd1, 10'd2, 10'd500, 10'd999};  // ns after a rising edge
 
-    localparam logic [27:0] UNUSED_CODES = {4'b1000, 4'b1001, 4'b1010, 4'b1011,
-                                            4'b1101, 4'b1110, 4'b1111};
+    localparam logic [19:0] UNUSED_CODES = {4'b1000, 4'b1010, 4'b1101, 4'b1110, 4'b1111};
+    localparam int          UNUSED_COUNT = 5;
+
+    localparam int SETTLE_CLOCKS = 20;
+    localparam int HIT_WIDTH = 100;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic test = 1'b0;
     logic start = 1'b0;
     logic pd_reset_ext = 1'b0;
-    wire  pd_reset, pd_hold, inj_fire, ready;
+    logic self_trig = 1'b0;
+    logic hit = 1'b0;
+    wire  pd_reset, pd_hold, inj_fire, ready, hit_seen;
     wire  [3:0] outputs = {pd_reset, inj_fire, pd_hold, ready};
 
     int   failures = 0;
     bit   checking = 1'b0;
     bit   served = 1'b0;
     bit   reset_must_stay = 1'b0;
+    bit   release_must_stay = 1'b0;
     bit   tester_waits = 1'b1;      // start rises only while ready is low
+    bit   self_reader = 1'b0;       // start acknowledges ready
+    bit   clock_running = 1'b1;
     logic [3:0] trace [1:80];
 
     tm_sequencer dut (
@@ -41,10 +49,15 @@ module tb_tm_sequencer;
         .pd_reset     (pd_reset),
         .pd_hold      (pd_hold),
         .inj_fire     (inj_fire),
-        .ready        (ready)
+        .ready        (ready),
+        .self_trig    (self_trig),
+        .hit          (hit),
+        .hit_seen     (hit_seen)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(PERIOD / 2)
+        if (clock_running)
+            clk = ~clk;
 
     function automatic void fail(input string message);
         failures++;
@@ -55,6 +68,8 @@ module tb_tm_sequencer;
     always @(negedge clk) begin
         if (checking && $isunknown(outputs))
             fail($sformatf("outputs unknown (%b)", outputs));
+        if (checking && $isunknown(hit_seen))
+            fail("hit_seen unknown");
         if (checking && rst_n) begin
             if (ready && outputs !== SERVED)
                 fail($sformatf("ready without a held value (%b)", outputs));
@@ -84,19 +99,30 @@ module tb_tm_sequencer;
             fail("pd_reset glitched low");
     end
 
+    always @(posedge pd_reset) begin
+        if (release_must_stay)
+            fail("pd_reset rose while the detector keeps an event");
+    end
+
     // ready may rise only after inj_fire has fired for the latest start
     always @(posedge start) begin
         served = 1'b0;
         #1;
-        if (checking && tester_waits && ready)
+        if (checking && tester_waits && !self_reader && ready)
             fail("ready still high at a new start");
     end
 
     always @(posedge inj_fire) served = 1'b1;
 
+    // In self-triggered readout an event is served once the detector is released
+    always @(negedge pd_reset)
+        if (self_reader)
+            served = 1'b1;
+
     always @(posedge ready) begin
         if (checking && !served)
-            fail("ready rose for a start that was not served");
+            fail(self_reader ? "ready rose again without a new event" :
+                               "ready rose for a start that was not served");
     end
 
     // STEPS
@@ -130,6 +156,9 @@ module tb_tm_sequencer;
         test = 1'b0;
         start = 1'b0;
         pd_reset_ext = 1'b0;
+        self_trig = 1'b0;
+        hit = 1'b0;
+        self_reader = 1'b0;
         #1;
         check_outputs("in reset", QUIET);
         tick(2);
@@ -287,6 +316,204 @@ module tb_tm_sequencer;
         pulse_external_reset(1'b1);
     endtask
 
+    // SELF-TRIGGERED READOUT
+    // Waits for one bit of the outputs pattern to reach a level, within a time limit.
+    // The outer fork keeps disable fork away from hit pulses still running.
+    task automatic wait_level(input int bit_index, input logic level, input int limit, output bit came);
+        came = 1'b0;
+        fork
+            begin
+                fork
+                    begin
+                        wait (outputs[bit_index] === level);
+                        came = 1'b1;
+                    end
+                    #(limit);
+                join_any
+                disable fork;
+            end
+        join
+    endtask
+
+    task automatic pulse_hit(input int width);
+        fork
+            begin
+                hit = 1'b1;
+                #(width) hit = 1'b0;
+            end
+        join_none
+    endtask
+
+    // From IDLE: two synchroniser flops, RESET and SETTLE, then the first clock of ARMED
+    task automatic enter_self;
+        served = 1'b0;
+        self_reader = 1'b1;
+        #240 self_trig = 1'b1;
+        tick();
+        expect_outputs("self_trig through its synchroniser", QUIET, 2);
+        expect_outputs("RESET and SETTLE on entry", RESETTING, 2 + SETTLE_CLOCKS);
+        check_outputs("first clock of ARMED", RESETTING);
+    endtask
+
+    // A hit `delay` ns after an edge in ARMED releases the detector at once. pd_hold
+    // follows two to three clocks later and ready one clock after it. Ends at the
+    // first step of READY.
+    task automatic self_event(input string name, input int delay, input int width = HIT_WIDTH);
+        realtime rose;
+        bit came;
+        @(posedge clk);
+        #(delay);
+        if (pd_reset !== 1'b1)
+            fail($sformatf("%s: detector not in reset before the hit", name));
+        pulse_hit(width);
+        rose = $realtime;
+        #2;
+        if (pd_reset !== 1'b0)
+            fail($sformatf("%s: pd_reset still high 2 ns after hit", name));
+        release_must_stay = 1'b1;
+        wait_level(1, 1'b1, 4 * PERIOD, came);
+        if (!came || $realtime - rose < 2 * PERIOD || $realtime - rose > 3 * PERIOD)
+            fail($sformatf("%s: pd_hold %0t after hit", name, $realtime - rose));
+        #10;
+        expect_outputs($sformatf("%s: HOLD", name), HELD, 1);
+        check_outputs($sformatf("%s: READY", name), SERVED);
+    endtask
+
+    // The reader raises start `delay` ns after an edge: ready falls within RELEASE_LIMIT
+    // and stays low, and RESET follows on the third edge. With `again`, start falls and
+    // rises once more before the state machine sees it. Ends at the first step of RESET.
+    task automatic acknowledge(input string name, input int delay, input bit again = 1'b0);
+        realtime rose;
+        bit came;
+        expect_outputs($sformatf("%s: READY until start", name), SERVED, 3);
+        @(posedge clk);
+        #(delay) start = 1'b1;
+        rose = $realtime;
+        wait_level(0, 1'b0, 3 * PERIOD, came);
+        if (!came || $realtime - rose > RELEASE_LIMIT)
+            fail($sformatf("%s: ready released %0t after start rose %0d ns after an edge",
+                           name, $realtime - rose, delay));
+        if (again) begin
+            #50 start = 1'b0;
+            #50 start = 1'b1;
+        end
+        release_must_stay = 1'b0;
+        tick();
+        expect_outputs($sformatf("%s: held after start", name), HELD, 2);
+        check_outputs($sformatf("%s: RESET", name), RESETTING);
+        reset_must_stay = 1'b1;
+    endtask
+
+    // From the first step of RESET with start high: start falls in clock `start_clocks`,
+    // and a hit in every clock before ARMED (RESET, SETTLE, SETTLE held by start) is
+    // neither latched nor seen at pd_reset. ARMED begins after SETTLE, or on the third
+    // edge after start fell. The last hit rises in the clock before ARMED and is still
+    // high when ARMED begins. Ends at the third step of ARMED.
+    task automatic rearm(input string name, input int start_clocks);
+        int armed;
+        armed = (start_clocks + 3 > 2 + SETTLE_CLOCKS) ? start_clocks + 3 : 2 + SETTLE_CLOCKS;
+        for (int index = 0; index < armed; index++) begin
+            check_outputs($sformatf("%s: clock %0d of RESET and SETTLE", name, index), RESETTING);
+            #290 pulse_hit(50);
+            #200;
+            if (index == start_clocks)
+                start = 1'b0;
+            if (index == armed - 1) begin
+                #400 pulse_hit(200);
+            end
+            tick();
+        end
+        expect_outputs($sformatf("%s: ARMED with no event", name), RESETTING, 3);
+        reset_must_stay = 1'b0;
+        if (hit_seen !== 1'b0)
+            fail($sformatf("%s: hit_seen set in self-triggered readout", name));
+    endtask
+
+    // Drop self_trig so that the state machine sees it in one state, and check the exit
+    // as clocks after the drop: two clocks of RESET, then normal mode.
+    task automatic leave_self(input string from, input int drop_after, input int hit_after,
+                              input int reset_tick, input int ready_clocks);
+        int served_clocks, held_clocks;
+        reset_dut();
+        served = 1'b0;
+        self_reader = 1'b1;
+        #240 self_trig = 1'b1;
+        fork
+            if (hit_after >= 0) begin
+                repeat (hit_after) @(posedge clk);
+                #100 pulse_hit(HIT_WIDTH);
+            end
+            begin
+                repeat (drop_after) @(posedge clk);
+                #250 self_trig = 1'b0;
+            end
+        join
+
+        served_clocks = 0;
+        held_clocks = 0;
+        for (int index = 1; index <= 40; index++) begin
+            tick();
+            trace[index] = outputs;
+            served_clocks += ready;
+            held_clocks += pd_hold;
+        end
+
+        if (served_clocks != ready_clocks)
+            fail($sformatf("self_trig dropped in %s: ready high for %0d clocks, expected %0d",
+                           from, served_clocks, ready_clocks));
+        if (ready_clocks == 0 && held_clocks != 0)
+            fail($sformatf("self_trig dropped in %s: pd_hold high for %0d clocks", from, held_clocks));
+        if ((reset_tick > 1 && trace[reset_tick - 1] === RESETTING && ready_clocks != 0) ||
+            trace[reset_tick] !== RESETTING || trace[reset_tick + 1] !== RESETTING)
+            fail($sformatf("self_trig dropped in %s: no 2-clock RESET starting %0d clocks after the drop",
+                           from, reset_tick));
+        for (int index = reset_tick + 2; index <= 40; index++)
+            if (trace[index] !== QUIET) begin
+                fail($sformatf("self_trig dropped in %s: outputs %b %0d clocks after the drop",
+                               from, trace[index], index));
+                break;
+            end
+        if (hit_seen !== 1'b0)
+            fail($sformatf("self_trig dropped in %s: hit_seen set", from));
+
+        self_reader = 1'b0;
+        pulse_external_reset(1'b1);
+    endtask
+
+    // TEST-MODE DISCRIMINATOR CHECK
+    // One test-mode sequence with a hit `delay` ns after edge `clock`, counted from the
+    // edge before start rose (RESET on edges 3 and 4, FIRE on edge 55, READY on edge 58).
+    // hit_seen must be clear in RESET and read `seen` in READY and DONE, whatever
+    // further hits come in READY and DONE.
+    task automatic sequence_with_hit(input string name, input int clock, input int delay,
+                                     input logic [3:0] earlier, input logic seen);
+        fork
+            begin
+                raise_start(1'b1);
+                expect_sequence(earlier);
+            end
+            begin
+                repeat (clock) @(posedge clk);
+                #(delay) pulse_hit(50);
+            end
+            begin
+                repeat (3) @(posedge clk);
+                #10;
+                if (hit_seen !== 1'b0)
+                    fail($sformatf("%s: hit_seen not cleared in RESET", name));
+            end
+        join
+        if (hit_seen !== seen)
+            fail($sformatf("%s: hit_seen %b in READY, expected %b", name, hit_seen, seen));
+        #290 pulse_hit(50);
+        tick();
+        release_start();
+        #290 pulse_hit(50);
+        tick();
+        if (hit_seen !== seen)
+            fail($sformatf("%s: hit_seen %b in DONE, expected %b", name, hit_seen, seen));
+    endtask
+
     // SEQUENCE
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -409,7 +636,7 @@ module tb_tm_sequencer;
         // Unused state codes fall into RESET
         reset_dut();
         enter_test();
-        for (int index = 0; index < 7; index++) begin
+        for (int index = 0; index < UNUSED_COUNT; index++) begin
             #240 dut.state = UNUSED_CODES[4 * index +: 4];
             tick();
             expect_outputs($sformatf("RESET from code %b", UNUSED_CODES[4 * index +: 4]), RESETTING, 2);
@@ -423,12 +650,182 @@ module tb_tm_sequencer;
         reset_during_sequence(57);
         reset_during_sequence(60);
 
+        // Discriminator check in test mode: a hit counts only from FIRE to READY
+        reset_dut();
+        enter_test();
+        #290 pulse_hit(50);
+        tick();
+        sequence_with_hit("hit in TRACK", 30, 500, QUIET, 1'b0);
+        sequence_with_hit("hit late in the last clock of TRACK", 54, 900, HELD, 1'b0);
+        sequence_with_hit("hit in FIRE", 55, 100, HELD, 1'b1);
+        sequence_with_hit("hit in WAIT", 56, 500, HELD, 1'b1);
+        sequence_with_hit("hit late in HOLD", 57, 900, HELD, 1'b1);
+
+        // hit_seen also clears in the RESET that leaves test mode
+        #240 test = 1'b0;
+        tick(2);
+        if (hit_seen !== 1'b1)
+            fail("hit_seen cleared before RESET");
+        tick();
+        expect_outputs("RESET out of test mode", RESETTING, 2);
+        if (hit_seen !== 1'b0)
+            fail("hit_seen not cleared in the RESET out of test mode");
+        pulse_external_reset(1'b1);
+
+        // SELF-TRIGGERED READOUT
+        // The detector sits in reset in ARMED, whatever pd_reset_ext does
+        reset_dut();
+        enter_self();
+        reset_must_stay = 1'b1;
+        pd_reset_ext = 1'b1;
+        expect_outputs("ARMED with pd_reset_ext high", RESETTING, 5);
+        pd_reset_ext = 1'b0;
+        expect_outputs("ARMED with no event", RESETTING, 5);
+        reset_must_stay = 1'b0;
+
+        // An event, with pd_reset_ext raised while the detector keeps it
+        fork
+            self_event("first event", 300);
+            begin
+                #1500 pd_reset_ext = 1'b1;
+                #2000 pd_reset_ext = 1'b0;
+            end
+        join
+        acknowledge("first event", 500);
+        rearm("first event", 3);
+
+        // Release of ready at the worst phases of start, with start held for 0 to 30
+        // clocks after RESET, the longest past the end of SETTLE
+        for (int index = 0; index < 4; index++) begin
+            self_event($sformatf("event %0d", index), 100 + 250 * index);
+            acknowledge($sformatf("start %0d ns after an edge", RELEASE_PHASES[10 * index +: 10]),
+                        RELEASE_PHASES[10 * index +: 10]);
+            rearm($sformatf("start held %0d clocks", 10 * index), 10 * index);
+        end
+
+        // start falls and rises again before the state machine has left READY
+        self_event("event before a second start", 400);
+        acknowledge("start toggled twice", 300, 1'b1);
+        rearm("start toggled twice", 4);
+
+        // Two hits within one clock: the first one counts
+        fork
+            self_event("two hits within one clock", 100, 50);
+            begin
+                @(posedge clk);
+                #400 pulse_hit(100);
+            end
+        join
+        acknowledge("two hits within one clock", 500);
+        rearm("two hits within one clock", 2);
+
+        // Comparator chatter while the event is kept, through the synchroniser, HOLD and READY
+        fork
+            self_event("chatter", 200, 20);
+            begin
+                @(posedge clk);
+                #240;
+                repeat (90) begin
+                    pulse_hit(20);
+                    #40;
+                end
+            end
+        join
+        fork
+            acknowledge("chatter", 700);
+            begin
+                #300;
+                repeat (20) begin
+                    pulse_hit(20);
+                    #40;
+                end
+            end
+        join
+        rearm("chatter", 5);
+
+        // The detector is released by hit with the clock stopped
+        @(negedge clk);
+        clock_running = 1'b0;
+        #200;
+        check_outputs("ARMED with the clock stopped", RESETTING);
+        pulse_hit(HIT_WIDTH);
+        #3;
+        if (pd_reset !== 1'b0)
+            fail("pd_reset still high 3 ns after hit with the clock stopped");
+        release_must_stay = 1'b1;
+        #(3 * PERIOD) clock_running = 1'b1;
+        tick(2);
+        check_outputs("event held with the clock stopped: tracking", QUIET);
+        tick();
+        expect_outputs("event held with the clock stopped: HOLD", HELD, 1);
+        check_outputs("event held with the clock stopped: READY", SERVED);
+        acknowledge("event held with the clock stopped", 200);
+        rearm("event held with the clock stopped", 1);
+
+        // test raised in ARMED with no event passes RESET into test mode
+        #240 test = 1'b1;
+        tick();
+        expect_outputs("ARMED until test passes its synchroniser", RESETTING, 2);
+        expect_outputs("RESET after test raised in ARMED", RESETTING, 2);
+        expect_outputs("TEST_IDLE after ARMED", QUIET, 3);
+        self_reader = 1'b0;
+        raise_start(1'b1);
+        expect_sequence(QUIET);
+        release_start();
+
+        // test dropped with self_trig high passes RESET into SETTLE and ARMED
+        self_trig = 1'b1;
+        tick(3);
+        #240 test = 1'b0;
+        served = 1'b0;
+        self_reader = 1'b1;
+        tick();
+        expect_outputs("DONE until test passes its synchroniser", HELD, 2);
+        expect_outputs("RESET and SETTLE out of test mode", RESETTING, 2 + SETTLE_CLOCKS);
+        check_outputs("ARMED out of test mode", RESETTING);
+        self_event("event after test mode", 600);
+
+        // test raised in READY passes RESET into test mode
+        release_must_stay = 1'b0;
+        #240 test = 1'b1;
+        tick();
+        expect_outputs("READY until test passes its synchroniser", SERVED, 2);
+        expect_outputs("RESET after test raised in READY", RESETTING, 2);
+        expect_outputs("TEST_IDLE after READY", QUIET, 3);
+        self_reader = 1'b0;
+
+        // self_trig dropped in every state
+        leave_self("RESET", 2, -1, 1, 0);
+        leave_self("SETTLE", 10, -1, 15, 0);
+        leave_self("ARMED", 30, -1, 3, 0);
+        leave_self("ARMED with an event kept", 30, 30, 3, 0);
+        leave_self("HOLD", 31, 30, 4, 1);
+        leave_self("READY", 34, 30, 3, 2);
+
+        // Asynchronous reset while an event is kept gives normal mode at once
+        reset_dut();
+        enter_self();
+        self_event("event before rst_n", 500);
+        release_must_stay = 1'b0;
+        #240 rst_n = 1'b0;
+        #1;
+        check_outputs("rst_n while an event is kept", QUIET);
+        pulse_hit(HIT_WIDTH);
+        #200;
+        check_outputs("hit while rst_n is low", QUIET);
+        self_trig = 1'b0;
+        self_reader = 1'b0;
+        tick(2);
+        #240 rst_n = 1'b1;
+        tick(3);
+        pulse_external_reset(1'b1);
+
         $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
-        #(PERIOD * 20000);
+        #(PERIOD * 40000);
         fail("watchdog expired");
         $display("failures = %0d", failures);
         $fatal(1, "tm_sequencer testbench hung");

@@ -8,7 +8,10 @@ module tm_sequencer (
     output logic pd_reset,
     output logic pd_hold,
     output logic inj_fire,
-    output wire  ready
+    output wire  ready,
+    input  logic self_trig,
+    input  logic hit,
+    output logic hit_seen
 );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -22,5 +25,12 @@ module tm_sequencer (
     end
 
     assign pd_reset = pd_reset_ext & ~inj_fire;
+
+    always_ff @(posedge hit or negedge rst_n) begin
+        if (!rst_n)
+            hit_seen <= 1'b0;
+        else
+            hit_seen <= inj_fire;
+    end
 
 endmodule

@@ -8,7 +8,10 @@ module tm_sequencer (
     output logic pd_reset,
     output logic pd_hold,
     output logic inj_fire,
-    output logic ready
+    output logic ready,
+    input  logic self_trig,
+    input  logic hit,
+    output logic hit_seen
 );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -19,6 +22,13 @@ module tm_sequencer (
             inj_fire <= test & start;
             ready    <= inj_fire;
         end
+    end
+
+    always_ff @(posedge hit or negedge rst_n) begin
+        if (!rst_n)
+            hit_seen <= 1'b0;
+        else
+            hit_seen <= inj_fire;
     end
 
     // Its next state is its own inverse, so an X never resolves.

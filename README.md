@@ -5,13 +5,17 @@ one 1 mm pixel photodetector (50 pF, 100 nA leakage) and gives a shaped pulse an
 voltage for a sampling ADC. A regulated-cascode current-mode input holds the detector node still,
 a Sallen-Key shaper peaks at 100 ns, a peak detector holds the maximum, and a slow servo keeps the
 baseline at `vref` whatever the leakage. A charge injector and a small test-mode sequencer let the
-production tester check every die.
+production tester check every die. A discriminator on the shaped pulse lets the channel trigger
+on its own events: in self-triggered readout the peak detector waits in reset until the
+discriminator fires, and the sequencer holds the peak and raises `ready` for the reader.
 
 ```
  detector ─► in ─[rgc_core: M1 common gate, MB booster, R_B]─► outp ─[shaper, K ≈ 2.9]─► shaper_out ─[peak_detector]─► held
   50 pF      ▲                                 R_T 600k │  ▲                  │  5 pF                           12.8 pF + 5 pF
   100 nA     │                            div_mirror ◄──┘  └── servo_ota ◄────┘ (against vref)
-             injector 160 fF ◄── level shifters ◄── tm_sequencer (1.2 V) ◄── clk rst_n test start pd_reset_ext
+             injector 160 fF ◄── level shifters ◄── tm_sequencer (1.2 V) ◄── clk rst_n test start pd_reset_ext self_trig
+                                                          ▲      └──► ready hit_seen
+             shaper_out ─[discriminator, against vth]─► hit
              bias (10 uA in) ──► fixed mirror current, in source, cascode and block currents
 ```
 
@@ -19,8 +23,8 @@ The cells are xschem schematics in `cells/`, the channel above them is SPICE in 
 sequencer is SystemVerilog in `rtl/`, synthesised with Yosys onto the kit's standard cells and run
 as transistors in the channel benches. The input core (rgc_core), the diverting mirror
 (div_mirror), the shaper, the peak detector and the injector are drawn in Magic Tcl in
-`layout/`, with helpers shared in `layout/devices.tcl`; the servo OTA, the bias block and the
-level shifters are simulated from their schematics with estimated wire loads. `model/` holds the channel's Verilog-A model,
+`layout/`, with helpers shared in `layout/devices.tcl`; the servo OTA, the bias block, the
+discriminator and the level shifters are simulated from their schematics with estimated wire loads. `model/` holds the channel's Verilog-A model,
 which OpenVAF compiles and `easel/model.py` fits to the blocks at each corner. The production
 tester's program (`benches/tester/`) runs with the sequencer RTL in ngspice's d_cosim around the
 model or the transistors (`doc/tester_bench.md`), and `flow/` holds the sequencer's settings for
@@ -40,12 +44,15 @@ the stock OpenROAD flow. `doc/` holds the datasheet, the design review and the d
 | `rst_n` | input | logic | asynchronous reset, active low |
 | `test`, `start` | input | logic | test mode and the tester's start of a sequence |
 | `pd_reset_ext` | input | logic | peak-detector reset in normal mode |
-| `ready` | output | logic | held value of a test-mode sequence is valid |
+| `vth` | input | analog | discriminator threshold, `vref` + 20 to 200 mV (about 1.8 to 18 fC) |
+| `self_trig` | input | logic | selects self-triggered readout in normal mode |
+| `ready` | output | logic | held value of a test-mode sequence or of a self-triggered event is valid |
+| `hit_seen` | output | logic | the discriminator fired on the injected pulse of the current test-mode sequence |
 | `vdd` | supply | analog | 3.0 to 3.6 V |
 | `vdd_logic` | supply | logic | 1.08 to 1.32 V |
 | `vss` | supply | | ground |
 
-The analog inputs (`vref`, `vinj_lo`, `vinj_hi`, `ibias`) must come up with `vdd` or after it,
+The analog inputs (`vref`, `vinj_lo`, `vinj_hi`, `vth`, `ibias`) must come up with `vdd` or after it,
 never before, because they would forward-bias the injector's PMOS junctions. The temperature
 range is −40 to 85 °C.
 

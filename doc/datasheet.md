@@ -11,6 +11,8 @@ the analog channel in sg13_hv MOS at 3.0 to 3.6 V, the test logic in sg13g2_stdc
 - Peak detector with reset and hold, onto 12.8 pF plus the 5 pF sampling load.
 - Leakage-tracking servo that holds the shaper baseline at `vref` for any detector leakage.
 - 160 fF charge injector and a test-mode sequencer for the production tester.
+- Continuous-time discriminator on the shaped pulse, with self-triggered readout: the peak
+  detector waits in reset until the discriminator fires.
 
 ## Block diagram
 
@@ -18,7 +20,9 @@ the analog channel in sg13_hv MOS at 3.0 to 3.6 V, the test logic in sg13g2_stdc
  detector ─► in ─[rgc_core: M1 common gate, MB booster, R_B]─► outp ─[shaper, K ≈ 2.9]─► shaper_out ─[peak_detector]─► held
   50 pF      ▲                                 R_T 600k │  ▲                  │  5 pF                           12.8 pF + 5 pF
   100 nA     │                            div_mirror ◄──┘  └── servo_ota ◄────┘ (against vref)
-             injector 160 fF ◄── level shifters ◄── tm_sequencer (1.2 V) ◄── clk rst_n test start pd_reset_ext
+             injector 160 fF ◄── level shifters ◄── tm_sequencer (1.2 V) ◄── clk rst_n test start pd_reset_ext self_trig
+                                                          ▲      └──► ready hit_seen
+             shaper_out ─[discriminator, against vth]─► hit
              bias (10 uA in) ──► fixed mirror current, in source, cascode and block currents
 ```
 
@@ -36,7 +40,10 @@ the analog channel in sg13_hv MOS at 3.0 to 3.6 V, the test logic in sg13g2_stdc
 | `rst_n` | input | logic | asynchronous reset, active low |
 | `test`, `start` | input | logic | test mode and the tester's start of a sequence |
 | `pd_reset_ext` | input | logic | peak-detector reset in normal mode |
-| `ready` | output | logic | held value of a test-mode sequence is valid |
+| `vth` | input | analog | discriminator threshold, `vref` + 20 to 200 mV (about 1.8 to 18 fC) |
+| `self_trig` | input | logic | selects self-triggered readout in normal mode |
+| `ready` | output | logic | held value of a test-mode sequence or of a self-triggered event is valid |
+| `hit_seen` | output | logic | the discriminator fired on the injected pulse of the current test-mode sequence |
 | `vdd` | supply | analog | 3.0 to 3.6 V |
 | `vdd_logic` | supply | logic | 1.08 to 1.32 V |
 | `vss` | supply | | ground |
@@ -53,7 +60,7 @@ the analog channel in sg13_hv MOS at 3.0 to 3.6 V, the test logic in sg13g2_stdc
 | `vref` | 1.2 V |
 | `ibias` | 10 µA |
 
-The analog inputs (`vref`, `vinj_lo`, `vinj_hi`, `ibias`) must come up with `vdd` or after it,
+The analog inputs (`vref`, `vinj_lo`, `vinj_hi`, `vth`, `ibias`) must come up with `vdd` or after it,
 never before, because they would forward-bias the injector's PMOS junctions.
 
 ## Operation
@@ -77,7 +84,23 @@ In test mode (`test` high) each rising `start` runs one injection:
 
 The tester raises `start` again only after `ready` is low (four-phase handshake). `test` falling
 in any state leads through RESET, so `pd_hold` and `inj_fire` never drop while the detector
-tracks.
+tracks. A hit of the discriminator while `inj_fire` is high (FIRE to READY) sets `hit_seen`,
+which RESET clears, so the tester checks the discriminator on every die with `vth` below the
+injected pulse.
+
+In self-triggered readout (`test` low, `self_trig` high) the sequencer waits for events on its
+own:
+
+| State | Length | Outputs |
+|---|---|---|
+| ARMED | until a hit | `pd_reset` high until the discriminator fires, then low at once through gating only |
+| HOLD | 1 clock | `pd_hold` high, two to three clocks after the hit |
+| READY | until `start` rises | `ready` high, `held` valid |
+| RESET | 2 µs | `pd_reset` high |
+| SETTLE | 20 µs | `pd_reset` high while the baseline settles; ARMED follows once `start` is low |
+
+`ready` falls as soon as the reader raises `start`. `pd_reset_ext` is ignored in this mode.
+`test` and `self_trig` act in IDLE, ARMED and READY, and every change of mode passes RESET.
 
 ## Results
 

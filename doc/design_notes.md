@@ -697,6 +697,46 @@ The bench now steps at 10 ns at most, with trtol 20 and 5 fF inside the cells as
 change of the sequencer's netlist can move the failure again, so the channel transient must be
 run at the four corners after every change of the RTL.
 
+## Logic pins through 50 Ohm stopped the channel transient
+
+With the self-triggered sequencer (164 cells) and the discriminator in the front end, the channel
+transient at 10 ns steps stopped with "timestep too small" at sf_m40C_3v6 (41.25 us, "trouble
+with node clk") and passed at tt, ss and ff. Clock edges of 5 ns instead of 1 ns moved the stop
+to 62.25 us at sf. The clock then drove its pins directly, without the 50 Ohm in series, and
+sf, tt and ff passed while ss stopped at 51.25 us with "trouble with node test", a pin that was
+quiet at that time but also sat behind 50 Ohm. 50 Ohm into a pin of some tens of fF makes a node
+with a time constant of a few ps, far below any step the bench can take, and Newton fails there
+once the cells around it switch. Every logic pin of the channel, start-up and self-triggered
+benches is now driven by its source directly. The four corners of the channel bench then passed
+(`signoff sim` on 2026-12-24, schematic discriminator, servo, bias and level shifters):
+
+| Corner | held, mV/fC | test-mode error, % | power, mW | hit_seen | CPU, s |
+|---|---|---|---|---|---|
+| tt_27C_3v3 | 10.867 | 0.26 | 2.080 | 1 | 964 |
+| ss_m40C_3v0 | 11.398 | 9.76 | 1.610 | 1 | 1000 |
+| ff_85C_3v6 | 10.265 | 10.22 | 2.631 | 1 | 1029 |
+| sf_m40C_3v6 | 11.562 | 0.33 | 2.310 | 1 | 991 |
+
+The CPU times are from a machine running six to eight simulations at once. The channel
+transients took 600 to 850 s a corner with the earlier sequencer in CI, so the larger sequencer
+and the discriminator add roughly 150 to 400 s a corner, 10 to 27 core-minutes in all. Power at
+tt rose by 0.2 mW, the discriminator's 55 uA from `vdd`.
+
+## Kickback on the shaper output
+
+Bench `kickback` runs two front ends on the same 16 fC pulse. The first one's threshold is at
+`vref` + 50 mV, so its `hit` rises and falls on the pulse, and the second one's is 100 mV under
+the baseline, so its `hit` stays high. The largest difference of their shaper outputs over
+0.6 us is 0.118 mV at tt (`signoff sim`, schematic), against 0.5 mV. The twin below the
+baseline sees `in` above `vth` for the whole pulse, as the switching one does once it has
+tripped, so their difference holds what the switching puts back on `shaper_out` and the change
+of input capacitance before the trip. A first version of the bench also ran a 48 fC pulse
+(0.5 V): the difference reached −0.74 and +0.62 mV, shaped like the pulse's derivative, while
+both discriminators sat above their thresholds. We read it as the input device's capacitance
+depending on how far `vth` sits from `in` (1.25 V against 1.1 V), a loading of 0.15 % of that
+pulse rather than a kick, but it was not traced further. The bench keeps the 16 fC pulse, the
+case of the 0.5 mV budget, and takes about 100 s a corner.
+
 ## CI time with six configurations
 
 The CI run of commit 606343f (clean clone beside the shared folder, empty HOME, 8 cores,
@@ -723,6 +763,85 @@ The three new configurations stay inside their 8 core-minutes. The channel trans
 steps are still the critical path. In the run of 606343f the spec check of easel.toml took 1376 s and its
 three faults 252 s (the shaper fault now rebuilds the layout and reruns the model at four
 corners).
+
+## Discriminator
+
+The discriminator (`cells/discriminator.sch`) is a PMOS pair (16/2 um, 20 uA tail) on 100 kOhm
+rppd loads, a gain stage (30 uA tail) into NMOS diode loads with a cross-coupled pair, and an
+output stage on `vdd_logic` that compares copies of the two decision nodes. MXA equals MNB in
+ratio, so the trip sits on `vth`, and MXB is 1.26 times MNA, so the release sits 4 to 8 mV
+below it. The bias block sinks 2.5 uA from its reference diode (MNDI, a quarter of MNR).
+Figures from `signoff sim` of bench `discriminator` at the four corners, 10 mismatch samples
+each, schematic:
+
+| Corner | trip error, mV | hysteresis, mV | delay at 10 mV, ns | delay at 100 mV, ns | vdd current, uA | input capacitance, fF |
+|---|---|---|---|---|---|---|
+| tt_27C_3v3 | −2.22 to 1.71 | 5.45 to 7.04 | 25.6 to 26.2 | 8.99 to 9.21 | 51.5 to 53.4 | 77.0 to 77.4 |
+| ss_m40C_3v0 | −2.11 to 1.80 | 4.07 to 5.40 | 25.3 to 26.1 | 9.31 to 9.65 | 51.3 to 53.4 | 74.2 to 74.6 |
+| ff_85C_3v6 | −2.61 to 1.32 | 6.67 to 8.44 | 26.5 to 27.0 | 9.16 to 9.36 | 51.7 to 53.5 | 78.9 to 79.4 |
+| sf_m40C_3v6 | −2.12 to 1.80 | 4.10 to 5.48 | 23.8 to 24.5 | 8.45 to 8.71 | 51.5 to 53.6 | 77.6 to 78.1 |
+
+Sixty samples at tt with the same stimulus, outside signoff, gave a trip sigma of 1.44 mV
+against the 2 mV budget. At the crossings (ff_85C_3v0, fs_85C_3v0, ss_m40C_3v0 with bcs
+passives, ff_85C_3v6 with wcs passives, 10 samples each) every figure stayed inside its row,
+the worst a 10 mV delay of 28.3 ns at fs. With `vth` at `vref` + 200 mV the delays reach
+31.7 and 11.9 ns. 10 fF added on each inner node moved them to at most 32.0 and 11.1 ns.
+
+Design failures on the way:
+
+- Hysteresis was 2.9 mV at tt in the first cut. The cross-coupled ratio and the preamplifier
+  gain were raised.
+- Hysteresis spread from 4.2 mV at ss, −40 C to 8.8 mV at ff, 85 C with 200 kOhm loads,
+  because it scales as one over the preamplifier gain times the gain stage's gm/I, and both
+  fall when hot. The preamplifier went to 20 uA on 100 kOhm and the gain stage to 30 uA.
+- The delay at 10 mV was 37 to 46 ns with 3.5/3.5 um decision devices, because the decision
+  node rose slowly and the output waited for the full flip. The decision devices went to
+  3/2.5 um and the output takes 0.15 of the `b` side, so it flips early (24 to 27 ns).
+- Channel-length modulation of MP3 and MP4, one drain low and one high at the trip, gave a
+  systematic trip error of −0.4 to −1.4 mV. MXA is 1.6 % wider than MNB.
+- The trip sigma was 1.67 mV with a 14 um pair and 0.5 um loads. The pair went to 16 um and
+  the loads to 0.75 um (1.44 mV). A 24 um pair would give about 1.2 mV but 112 fF on `in`.
+- Input capacitance read at the baseline missed the level above the trip, where the input
+  device's gate-to-well capacitance is no longer bootstrapped by the tail. The bench takes the
+  largest of five levels.
+- The bench ramp at 2 mV/us added 0.3 mV to the trip and 0.6 mV to the hysteresis, and 2 ns
+  steps read the 10 mV delay 0.6 ns short. The ramp is 1 mV/us and the steps 0.5 ns.
+- A comparator that never releases stopped ngspice and voided every figure. The release measure
+  is guarded and listed in `may_fail`.
+
+The planted fault `tests/faults/discriminator_hysteresis_sign.patch` ties the cross-coupled
+devices' gates to their own drains, so the gain stage's feedback turns negative. `disc_trip` then reads −37 to −44 mV at tt,
+−22 to −27 mV at ss and −23 to −28 mV at sf, and at ff `hit` is high before the ramp starts.
+
+## Sequencer with self-triggered readout
+
+`hit_latch` is clocked by `hit` and cleared from a registered decode from RESET until ARMED. It
+keeps its hit through HOLD and READY, where it holds the detector out of reset: clearing it at
+HOLD would reset the detector unless a further gate held `pd_reset` low, and that gate would
+change on the same clock edge as the RESET drive at SETTLE to ARMED and at ARMED to RESET, where
+`pd_reset` could glitch. Only the first hit in ARMED can set it, so a hit in RESET or SETTLE,
+two hits in one clock and chatter change nothing (sequencer testbench). `hit_seen` is a set-only
+flop of its own, clocked by `hit` with `inj_fire` as its window, cleared in RESET.
+
+The gate netlist grew from 115 cells (27 flops, 1390 transistors) to 164 cells (35 flops, 1840
+transistors), with area recovery in the mapper; without it the new logic took 172 cells. The
+stock flow with a hold margin of 0.2 ns routed to a hold slack of 0.1982 ns, since the flow
+repairs hold on global-route parasitics and the routed slack lands a few ps either side of the
+margin. The margin is now 0.25 ns: 0 violations, setup slack 599.26 ns, hold slack 0.2476 ns
+(`signoff sim signoff/easel.toml flow`).
+
+Design failures on the way:
+
+- Two short `start` pulses within one clock cancel in the toggle capture, so self-triggered
+  READY would have waited with `ready` low. READY also leaves on the synchronised level of
+  `start`.
+- `run` could carry into self-triggered readout and later start a test sequence without a
+  `start`. It is cleared at the end of every RESET.
+- The testbench's `disable fork` in its wait task killed `hit` pulses that were still running.
+  It uses a nested fork.
+- One race stays, of the same kind as in the normal-mode gate: if `test` or `self_trig` changes
+  in the last clock of RESET, the mode flags and the RESET drive change on one edge and
+  `pd_reset` could show a glitch under a nanosecond.
 
 ## Open points
 
