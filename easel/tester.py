@@ -37,12 +37,12 @@ VINJ_HALF = 1.05
 DIGITS = 10
 CODE_OFFSET = 512
 
-# The program raises done after its count, which stops the run at 222.5 us with one reading an
-# injection and about 61 us later for every further reading of each of its two injections. Every
-# wait in it is bounded, and with each at its bound the program ends before 250 us plus 70 us a
+# The program raises done after its count, which stops the run at 246.5 us with one reading an
+# injection and 62 us later for every further reading of each of its two injections. Every wait
+# in it is bounded, and with each at its bound the program ends before 275 us plus 70 us a
 # further reading, so a run that reaches stop_us has hung.
 def stop_us(readings):
-    return 300 + 2 * 70 * (readings - 1)
+    return 330 + 2 * 70 * (readings - 1)
 
 
 STEP_NS = 20
@@ -57,31 +57,34 @@ DECK = """* tester: production tester program and sequencer in d_cosim, {channel
 
 * CHANNEL
 * The tester drives vinj_hi on its own net, so the bench's fixed level stays unconnected.
-xfront in shaper_out held vref ibias vinj_lo vinj_tester pd_reset pd_hold inj_fire vdd vdd_logic 0
+xfront in shaper_out held vref ibias vinj_lo vinj_tester pd_reset pd_hold inj_fire vth hit vdd vdd_logic 0
 + {subckt}
+xc_hit hit 0 cparasitic c=20f
 
 * TESTER AND SEQUENCER
 * d_cosim runs the Verilog after each accepted step and cuts the step back to an output inside
 * it. When ngspice then takes shorter steps, the Icarus shim reports a time reversal and the
 * Verilog stays ahead by part of a step, which the bench bounds. Longer delays than 1 ns stopped
 * the transistor run with "timestep too small" at logic edges.
-atester [{codes}] [pd_reset_d pd_hold_d inj_fire_d vinj_select_d bench_pulse_d done_d] tester_program
+atester [{codes} hit_d] [pd_reset_d pd_hold_d inj_fire_d vinj_select_d bench_pulse_d done_d self_trig_d hit_seen_d]
++ tester_program
 .model tester_program d_cosim simulation="ivlng" sim_args=["tester.vvp"] delay=1n
 adone [done_d] [done] done_out
 .model done_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n
 
 * SEQUENCER OUTPUTS
 * d_cosim holds its outputs at 0 until the Verilog runs, so pd_reset is low in the operating
-* point and held is set there instead, because it has no other DC path.
+* point and held is set there instead, because it has no other DC path. The bridges drive the
+* logic pins directly, because a series resistor with a pin's capacitance makes a node of a few
+* ps that can stop the transistor run with "timestep too small" at an edge.
 .ic v(held)=1.2
-alogic [pd_reset_d pd_hold_d inj_fire_d] [pd_reset_s pd_hold_s inj_fire_s] logic_out
+alogic [pd_reset_d pd_hold_d inj_fire_d self_trig_d hit_seen_d] [pd_reset pd_hold inj_fire self_trig hit_seen]
++ logic_out
 .model logic_out dac_bridge out_low=0 out_high={{vdd_logic}} out_undef=0 t_rise=1n t_fall=1n
-rpd_reset pd_reset_s pd_reset 50
-rpd_hold pd_hold_s pd_hold 50
-rinj_fire inj_fire_s inj_fire 50
-xc_pd_reset pd_reset 0 cparasitic c=15f
-xc_pd_hold pd_hold 0 cparasitic c=15f
-xc_inj_fire inj_fire 0 cparasitic c=15f
+
+* DISCRIMINATOR
+ahit [hit] [hit_d] hit_in
+.model hit_in adc_bridge in_low={{vdd_logic/2}} in_high={{vdd_logic/2}} rise_delay=1n fall_delay=1n
 
 * INJECTION LEVEL
 alevel [vinj_select_d] [vinj_tester_s] level_out
@@ -106,6 +109,7 @@ adigitiser [{digit_nodes}] [{codes}] digitiser
 .control
 set num_threads=1
 save v(held) v(shaper_out) v(vref) v(pd_reset) v(pd_hold) v(inj_fire) v(vinj_tester) v(pulse_s) v(done)
+save v(hit) v(self_trig) v(hit_seen)
 stop when v(done) > 0.5
 tran {step}n {stop}u
 write tester.raw

@@ -83,9 +83,42 @@ def test_deck_has_one_input_and_one_output_vector():
     assert len(cosim) == 1
     vectors = re.findall(r"\[([^\]]*)\]", cosim[0])
     assert len(vectors) == 2
-    assert vectors[0].split() == [f"code_{bit}" for bit in reversed(range(tester.DIGITS))]
-    assert len(vectors[1].split()) == 6
+    assert vectors[0].split() == [f"code_{bit}" for bit in reversed(range(tester.DIGITS))] + ["hit_d"]
+    assert vectors[1].split() == ["pd_reset_d", "pd_hold_d", "inj_fire_d", "vinj_select_d", "bench_pulse_d",
+                                  "done_d", "self_trig_d", "hit_seen_d"]
     assert "+ front_end_model" in deck and ".include channel.param" in deck
+
+
+def verilog_ports(path, module):
+    text = path.read_text()
+    header = re.search(rf"module {module} #\(.*?\n\) \((.*?)\n\);", text, re.S)[1]
+    return re.findall(r"^\s*(input|output)\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)", header, re.M)
+
+
+def test_vectors_follow_the_port_order():
+    # d_cosim maps each vector onto the module's inputs or outputs in their declared order.
+    ports = verilog_ports(ROOT / "benches" / "tester" / "tester_top.sv", "tester_top")
+    deck = tester.deck("model", [], "header.spice", "cells.spice")
+    cosim = re.search(r"^atester (.*\n\+.*)$", deck, re.M)[1].replace("\n+", " ")
+    inputs, outputs = (vector.split() for vector in re.findall(r"\[([^\]]*)\]", cosim))
+    assert [name for direction, name in ports if direction == "input"] == ["held_code", "hit"]
+    assert inputs[-1] == "hit_d"
+    assert [f"{name}_d" for direction, name in ports if direction == "output"] == outputs
+
+
+def test_channel_ports():
+    # Both subcircuits carry vth and hit after inj_fire, and the deck wires them in that order.
+    order = "in shaper_out held vref ibias vinj_lo vinj_hi pd_reset pd_hold inj_fire vth hit vdd vdd_logic vss".split()
+    for name, subckt in (("front_end.spice", "front_end"), ("front_end_model.spice", "front_end_model")):
+        text = (ROOT / "spice" / name).read_text().replace("\n+", " ")
+        assert re.search(rf"^\.subckt {subckt} (.*)$", text, re.M)[1].split() == order
+    deck = tester.deck("transistor", [], "header.spice", "cells.spice").replace("\n+", " ")
+    pins = re.search(r"^xfront (.*)$", deck, re.M)[1].split()
+    assert pins[-1] == "front_end" and len(pins) == len(order) + 1
+    wired = dict(zip(order, pins))
+    assert (wired["vth"], wired["hit"], wired["vinj_hi"], wired["vss"]) == ("vth", "hit", "vinj_tester", "0")
+    assert re.search(r"^ahit \[hit\] \[hit_d\] hit_in$", deck, re.M)
+    assert "vth_source vth_s 0 1.25" in (ROOT / "benches" / "bench_sources.inc").read_text()
 
 
 def test_pulse_charge():
@@ -117,6 +150,8 @@ def test_tester_passes_a_working_channel(tmp_path):
     assert tester.count(output) == 0, output
     assert "second injection, 8.0 fC, mean of 2 readings 85.0 mV above the baseline" in output
     assert output.count("second injection, reading") == 2
+    assert output.count("above the baseline, hit_seen 1") == 4
+    assert "self-triggered event, held 170 mV above the baseline, expected 170.0 mV" in output
 
 
 def test_tester_averages_its_readings(tmp_path):
@@ -147,6 +182,46 @@ def test_tester_counts_a_weak_injector(tmp_path):
     output = run_harness(tmp_path, VINJ_FULL=1.08)
     assert tester.count(output) == 1, output
     assert failed(output)[0].startswith("FAIL: first injection:")
+
+
+# HIT_SEEN AND SELF-TRIGGERED READOUT
+def test_tester_counts_a_hit_that_never_rises(tmp_path):
+    output = run_harness(tmp_path, THRESHOLD_MV=1e6)
+    assert tester.count(output) == 5, output
+    assert sum("hit_seen 0 at ready" in line for line in failed(output)) == 4, output
+    assert failed(output)[-1].startswith("FAIL: self-triggered event: ready never rose after the pulse")
+
+
+def test_tester_counts_an_8_fc_injection_below_the_threshold(tmp_path):
+    # 120 mV lies between the 8 fC pulse (85 mV) and the 16 fC pulse (170 mV).
+    output = run_harness(tmp_path, THRESHOLD_MV=120.0)
+    assert tester.count(output) == 2, output
+    assert all(line.startswith("FAIL: second injection, reading") and "hit_seen 0 at ready" in line
+               for line in failed(output)), output
+
+
+def test_tester_counts_a_late_hit_in_self_triggered_readout(tmp_path):
+    # A hit after the detector's peak releases the reset too late, so the self-triggered event
+    # reads the baseline, while every test-mode check holds.
+    output = run_harness(tmp_path, TRIP_NS=150)
+    assert tester.count(output) == 1, output
+    assert failed(output)[0].startswith("FAIL: self-triggered event: held 0 mV above the baseline, expected 170.0 mV "
+                                        "within 15.0 %")
+
+
+@pytest.mark.xfail(strict=True, reason="hit_seen takes the rising edge of hit inside the inj_fire window, so a hit "
+                   "that is high from power-up never sets it; the channel fails the set checks and the "
+                   "self-triggered event instead (next test)")
+def test_tester_counts_a_hit_stuck_high_before_the_injection(tmp_path):
+    output = run_harness(tmp_path, THRESHOLD_MV=-100.0)
+    assert any("before the injection" in line for line in failed(output)), output
+
+
+def test_tester_counts_a_hit_stuck_high(tmp_path):
+    output = run_harness(tmp_path, THRESHOLD_MV=-100.0)
+    assert tester.count(output) == 5, output
+    assert sum("hit_seen 0 at ready" in line for line in failed(output)) == 4, output
+    assert failed(output)[-1].startswith("FAIL: self-triggered event: ready never rose after the pulse")
 
 
 def test_tester_reports_a_missing_count(tmp_path):
@@ -182,6 +257,14 @@ def test_tester_counts_the_planted_polarity_fault(tmp_path):
     (("if (!test_sync) begin\n                    state_next = RESET;",
       "if (!test_sync) begin\n                    state_next = IDLE;"),
      "leaving test mode from READY: 0 clocks of RESET"),
+    (("assign seen_clear_n = rst_sync_n & ~reset_clocked;", "assign seen_clear_n = rst_sync_n;"),
+     "first injection, reading 2: hit_seen 1 before the injection"),
+    (("localparam int RESET_CLOCKS = 2;", "localparam int RESET_CLOCKS = 6;"),
+     "self-triggered event: ready never rose after the pulse"),
+    (("assign release_clock = start ^ self_enable;", "assign release_clock = start;"),
+     "self-triggered event: ready stayed high after start rose"),
+    (("assign reset_drive = reset_clocked | (self_enable & ~hit_latch);", "assign reset_drive = reset_clocked;"),
+     "leaving test mode from TRACK, 5 clocks after READY: pd_reset pd_hold inj_fire ready 0000, expected 1000"),
 ])
 def test_tester_counts_a_broken_sequencer(tmp_path, change, message):
     output = run_harness(tmp_path, sequencer=sequencer_copy(tmp_path, change))

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Production tester program for the channel in test mode.
+// Production tester program for the channel in test mode and self-triggered readout.
 module tester #(
     parameter real CALIBRATION_FC = 16.0,   // bench pulse charge
     parameter real INJECTION_FF   = 160.0,
@@ -17,6 +17,7 @@ module tester #(
     output logic       test,
     output logic       start,
     output logic       pd_reset_ext,
+    output logic       self_trig,
     output logic       vinj_select,
     output logic       bench_pulse,
     output logic       done,
@@ -24,6 +25,7 @@ module tester #(
     input  logic       pd_hold,
     input  logic       inj_fire,
     input  logic       ready,
+    input  logic       hit_seen,
     input  logic [9:0] held_code
 );
 
@@ -35,10 +37,14 @@ module tester #(
     localparam int  SEQUENCE_CLOCKS = 60;   // start to ready, 57 clocks in the RTL
     localparam int  RELEASE_CLOCKS = 1;     // start low to ready low, at once in the RTL
     localparam int  EXIT_CLOCKS = 10;       // test low in READY to idle, 5 clocks in the RTL
+    localparam int  CLEAR_CLOCKS = 10;      // start to TRACK with hit_seen cleared, 5 clocks in the RTL
+    localparam int  ARM_CLOCKS = 25;        // ready to ARMED through RESET and SETTLE, 23 clocks in the RTL
+    localparam int  EVENT_CLOCKS = 6;       // event to ready, 3 clocks in the RTL
 
     int  failures = 0;
     bit  leaving = 1'b0;                    // ready may fall with start high
     bit  running = 1'b0;
+    bit  triggered = 1'b0;                  // self-triggered readout, start acknowledges ready
     int  baseline_mv;
     real calibration_mv;
     wire [3:0] outputs = {pd_reset, pd_hold, inj_fire, ready};
@@ -53,16 +59,16 @@ module tester #(
 
     // HANDSHAKE AND SAFETY MONITORS
     always @(posedge start)
-        if (ready)
-            fail("start raised while ready is high");
+        if (triggered ? !ready : ready)
+            fail($sformatf("start raised while ready is %s", ready ? "high" : "low"));
 
     always @(posedge ready)
-        if (running && !start)
-            fail("ready rose while start is low");
+        if (running && (triggered ? start : !start))
+            fail($sformatf("ready rose while start is %s", start ? "high" : "low"));
 
     always @(negedge ready)
-        if (running && start && !leaving)
-            fail("ready fell while start is high");
+        if (running && (triggered ? !start : start) && !leaving)
+            fail($sformatf("ready fell while start is %s", start ? "high" : "low"));
 
     always @(negedge pd_hold) begin
         #1;
@@ -141,14 +147,20 @@ module tester #(
             end
             wait_ready(1'b0, RELEASE_CLOCKS, served);
             #240 start = 1'b1;
-            wait_ready(1'b1, SEQUENCE_CLOCKS, served);
+            tick(CLEAR_CLOCKS);
+            if (hit_seen !== 1'b0)
+                fail($sformatf("%s, reading %0d: hit_seen %b before the injection", what, index + 1, hit_seen));
+            wait_ready(1'b1, SEQUENCE_CLOCKS - CLEAR_CLOCKS, served);
             if (!served) begin
                 fail($sformatf("%s: ready never rose after start", what));
                 return;
             end
             #490 reading = held_mv(what) - baseline_mv;
             mean_mv += reading / real'(READINGS);
-            $display("tester: %s, reading %0d, held %0d mV above the baseline", what, index + 1, reading);
+            $display("tester: %s, reading %0d, held %0d mV above the baseline, hit_seen %b",
+                     what, index + 1, reading, hit_seen);
+            if (hit_seen !== 1'b1)
+                fail($sformatf("%s, reading %0d: hit_seen %b at ready", what, index + 1, hit_seen));
         end
         $display("tester: %s, %.1f fC, mean of %0d readings %.1f mV above the baseline, expected %.1f mV",
                  what, charge_fc, READINGS, mean_mv, expected_mv);
@@ -178,6 +190,53 @@ module tester #(
         expect_baseline(what);
     endtask
 
+    // From READY with test low and self_trig high: RESET, then SETTLE up to ARMED, with the
+    // detector in reset all along. start falls in RESET, because ARMED waits for it.
+    task automatic expect_armed(input string what);
+        int reset_mv;
+        tick();
+        expect_outputs($sformatf("%s, RESET", what), 4'b1000);
+        #240 start = 1'b0;
+        leaving = 1'b0;
+        triggered = 1'b1;
+        tick(3);
+        reset_mv = held_mv(what);
+        $display("tester: %s, held %0d mV from vref in reset", what, reset_mv);
+        if (reset_mv > BASELINE_BAND_MV || reset_mv < -BASELINE_BAND_MV)
+            fail($sformatf("%s: held %0d mV from vref in reset", what, reset_mv));
+        for (int clocks = 4; clocks < ARM_CLOCKS; clocks++) begin
+            tick();
+            if (outputs !== 4'b1000) begin
+                expect_outputs($sformatf("%s, %0d clocks after READY", what, clocks + 1), 4'b1000);
+                return;
+            end
+        end
+    endtask
+
+    // One bench pulse in ARMED, read like a calibration pulse. The reader's start ends the event.
+    task automatic self_triggered_event(input string what);
+        bit  served;
+        int  reading;
+        #240 bench_pulse = 1'b1;
+        #(PULSE_NS) bench_pulse = 1'b0;
+        wait_ready(1'b1, EVENT_CLOCKS, served);
+        if (!served) begin
+            fail($sformatf("%s: ready never rose after the pulse", what));
+            return;
+        end
+        expect_outputs($sformatf("%s, READY", what), 4'b0101);
+        #490 reading = held_mv(what) - baseline_mv;
+        $display("tester: %s, held %0d mV above the baseline, expected %.1f mV", what, reading, calibration_mv);
+        if (reading > calibration_mv * (1.0 + TOLERANCE) || reading < calibration_mv * (1.0 - TOLERANCE))
+            fail($sformatf("%s: held %0d mV above the baseline, expected %.1f mV within %.1f %%",
+                           what, reading, calibration_mv, TOLERANCE * 100));
+        tick();
+        #240 start = 1'b1;
+        wait_ready(1'b0, RELEASE_CLOCKS, served);
+        if (!served)
+            fail($sformatf("%s: ready stayed high after start rose", what));
+    endtask
+
     // SEQUENCE
     initial begin
         bit served;
@@ -188,6 +247,7 @@ module tester #(
         test = 1'b0;
         start = 1'b0;
         pd_reset_ext = 1'b1;
+        self_trig = 1'b0;
         vinj_select = 1'b1;
         bench_pulse = 1'b0;
         done = 1'b0;
@@ -251,7 +311,8 @@ module tester #(
         leaving = 1'b0;
         tick(2);
 
-        // Leaving test mode from TRACK completes the sequence, then resets
+        // Leaving test mode from TRACK completes the sequence, then resets. self_trig rises
+        // with test low, so SETTLE follows that RESET at once.
         set_level(1'b1);
         #240 test = 1'b1;
         tick(4);
@@ -261,13 +322,23 @@ module tester #(
         expect_outputs("TRACK", 4'b1000);
         leaving = 1'b1;
         #240 test = 1'b0;
+        self_trig = 1'b1;
         wait_ready(1'b1, SEQUENCE_CLOCKS, served);
-        if (served)
-            expect_exit("leaving test mode from TRACK");
-        else
+        if (served) begin
+            expect_armed("leaving test mode from TRACK");
+        end else begin
             fail("leaving test mode from TRACK: ready never rose");
+            #240 start = 1'b0;
+            leaving = 1'b0;
+            triggered = 1'b1;
+        end
+
+        // Self-triggered readout of one 16 fC pulse
+        self_triggered_event("self-triggered event");
+        self_trig = 1'b0;
+        tick(2);
         #240 start = 1'b0;
-        leaving = 1'b0;
+        triggered = 1'b0;
         tick(3);
         expect_outputs("normal mode at the end", 4'b0000);
 

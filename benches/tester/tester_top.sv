@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Production tester and test-mode sequencer, as one d_cosim instance.
+// Production tester and sequencer, as one d_cosim instance.
 module tester_top #(
     parameter real CALIBRATION_FC = 16.0,
     parameter real INJECTION_FF   = 160.0,
@@ -13,12 +13,15 @@ module tester_top #(
     parameter int  READINGS       = 8
 ) (
     input  logic [9:0] held_code,       // digitiser, 1 mV a step
+    input  logic       hit,             // discriminator
     output logic       pd_reset,
     output logic       pd_hold,
     output logic       inj_fire,
     output logic       vinj_select,
     output logic       bench_pulse,
-    output logic       done
+    output logic       done,
+    output logic       self_trig,
+    output logic       hit_seen
 );
 
     logic clk, rst_n, test, start, pd_reset_ext, ready;
@@ -32,7 +35,10 @@ module tester_top #(
         .pd_reset     (pd_reset),
         .pd_hold      (pd_hold),
         .inj_fire     (inj_fire),
-        .ready        (ready)
+        .ready        (ready),
+        .self_trig    (self_trig),
+        .hit          (hit),
+        .hit_seen     (hit_seen)
     );
 
     tester #(
@@ -51,6 +57,7 @@ module tester_top #(
         .test         (test),
         .start        (start),
         .pd_reset_ext (pd_reset_ext),
+        .self_trig    (self_trig),
         .vinj_select  (vinj_select),
         .bench_pulse  (bench_pulse),
         .done         (done),
@@ -58,6 +65,7 @@ module tester_top #(
         .pd_hold      (pd_hold),
         .inj_fire     (inj_fire),
         .ready        (ready),
+        .hit_seen     (hit_seen),
         .held_code    (held_code)
     );
 

@@ -11,6 +11,8 @@ module tester_harness #(
     parameter real TOLERANCE   = 0.15,
     parameter int  READINGS    = 2,
     parameter real WOBBLE_MV   = 0.0,       // added to odd injections, taken from even ones
+    parameter real THRESHOLD_MV = 50.0,     // vth above vref, below 0 for a hit stuck high
+    parameter int  TRIP_NS     = 50,        // pulse to hit, after SETTLE_NS the peak is missed
     parameter int  LIMIT_US    = 400 + 140 * (READINGS - 1)
 );
 
@@ -18,10 +20,13 @@ module tester_harness #(
     localparam real INJECTION_FF = 160.0;
     localparam real VINJ_LO = 1.0;
     localparam int  SETTLE_NS = 100;
+    localparam int  PULSE_END_NS = 500;
 
     wire [9:0] held_code;
-    wire       pd_reset, pd_hold, inj_fire, vinj_select, bench_pulse, done;
+    wire       pd_reset, pd_hold, inj_fire, vinj_select, bench_pulse, done, self_trig, hit_seen;
     real       held = 0.0;                  // mV from vref
+    real       shaper = 0.0;                // mV from vref
+    logic      hit;
     int        injections = 0;
 
     tester_top #(
@@ -34,12 +39,15 @@ module tester_harness #(
         .READINGS       (READINGS)
     ) dut (
         .held_code   (held_code),
+        .hit         (hit),
         .pd_reset    (pd_reset),
         .pd_hold     (pd_hold),
         .inj_fire    (inj_fire),
         .vinj_select (vinj_select),
         .bench_pulse (bench_pulse),
-        .done        (done)
+        .done        (done),
+        .self_trig   (self_trig),
+        .hit_seen    (hit_seen)
     );
 
     // DETECTOR
@@ -56,14 +64,25 @@ module tester_harness #(
         else if (pd_hold === 1'b0 && held < BASELINE_MV)
             held = BASELINE_MV;
 
+    task automatic pulse(input real charge_fc);
+        fork
+            #TRIP_NS shaper = GAIN_MV_FC * charge_fc;
+            #SETTLE_NS deposit(charge_fc);
+            #PULSE_END_NS shaper = 0.0;
+        join
+    endtask
+
     always @(posedge bench_pulse)
-        #SETTLE_NS deposit(CALIBRATION_FC);
+        pulse(CALIBRATION_FC);
 
     always @(posedge inj_fire) begin
         injections++;
-        #SETTLE_NS deposit(INJECTION_FF * ((vinj_select ? VINJ_FULL : VINJ_HALF) - VINJ_LO)
-                           + (injections % 2 ? WOBBLE_MV : -WOBBLE_MV) / GAIN_MV_FC);
+        pulse(INJECTION_FF * ((vinj_select ? VINJ_FULL : VINJ_HALF) - VINJ_LO)
+              + (injections % 2 ? WOBBLE_MV : -WOBBLE_MV) / GAIN_MV_FC);
     end
+
+    // DISCRIMINATOR
+    always_comb hit = shaper > THRESHOLD_MV;
 
     // DIGITISER
     int code;

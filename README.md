@@ -169,6 +169,8 @@ Other targets:
 | `make layout-plots` | writes the layout PNGs of the drawn blocks into `doc/` |
 | `make transistor-inl` | runs the model bench's INL sweep on the transistor front end at tt (about 5 minutes), outside CI |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges (`runs/crossings.toml`), outside CI |
+| `make self-trigger-runs` | runs the self-triggered benches beyond CI's budget: bench `self_trigger` at ss, ff and sf, an event late in ARMED at ff and an event after an overload at tt (`runs/self_trigger.toml`, about 45 core-minutes, side by side) |
+| `make self-trigger-curves` | runs the datasheet's self-triggered curves (threshold, held error near the threshold, SETTLE after an overload, pile-up) at tt, ss and ff with ideal gating, and draws them into `doc/plots/` (about 17 core-minutes) |
 | `make datasheet-plots DATASHEET_RUN=build/signoff/easel` | writes the datasheet's curves into `doc/plots/` from one run of `signoff run signoff/easel.toml` |
 
 Run the tests as CI does (build, unit tests, `signoff run` on every configuration in
@@ -186,7 +188,9 @@ run starts at once, and its command benches run at a lower priority than its dec
 above took 27.7 minutes with other work on the machine, and about 148 core-minutes
 (doc/design_notes.md).
 
-Four planted faults are caught on short rows: the servo's inputs swapped (row `gain`), the
+Six planted faults are caught on short rows: the servo's inputs swapped (row `gain`), the
 sequencer's reset polarity (row `sequencer_bench`, the tester bench), a shaper resistor drawn at
-twice its width in the schematic and the layout (row `model_charge_gain`) and a missing via in
-one mirror unit (LVS of div_mirror).
+twice its width in the schematic and the layout (row `model_charge_gain`), the discriminator's
+hysteresis feedback of the wrong sign (row `disc_trip`), a hit captured by a toggle instead of a
+set-only flop (row `sequencer_testbench`) and a missing via in one mirror unit (LVS of
+div_mirror).

@@ -179,6 +179,104 @@ Further figures of the same run, with no limit:
   a speed-up of 471. Both runs had the sequencer as RTL in d_cosim, and the run shared the
   machine with every other run of the sign-off, so the figure moves with the load.
 
+## Self-triggered readout
+
+The discriminator compares `shaper_out` with `vth` and releases the peak detector within a few
+nanoseconds of its trip, so the detector never tracks the baseline's noise or its own drift
+while it waits. Its figures at the four corners, 10 mismatch samples each (bench
+`discriminator`, schematic, the run named under Results):
+
+| Figure | Worst over the corners | Row limit |
+|---|---|---|
+| trip point against `vth` | −2.6 to +1.8 mV | within 6 mV |
+| hysteresis | 4.1 to 8.4 mV | 3 to 10 mV |
+| delay at 10 mV overdrive | 27.0 ns | 40 ns |
+| delay at 100 mV overdrive, at `hit` | 9.7 ns | 15 ns |
+| `hit` to the detector's reset, through the gating and level shifter (tt) | 1.0 ns | 10 ns |
+| current from `vdd` | 53.6 µA | 60 µA |
+| input capacitance | 79.4 fF | 100 fF |
+| kickback on `shaper_out`, 16 fC | 0.12 mV (tt) | 0.5 mV |
+
+**Threshold against charge.** The smallest charge whose pulse fires the discriminator, by
+bisection (`make self-trigger-curves`, transistor front end with the sequencer's gating as an
+ideal latch, no noise or mismatch):
+
+| `vth` − `vref` | tt | ss_m40C_3v0 | ff_85C_3v6 |
+|---|---|---|---|
+| 20 mV | 2.05 fC | 1.93 fC | 2.17 fC |
+| 50 mV | 4.83 fC | 4.59 fC | 5.12 fC |
+| 100 mV | 9.50 fC | 9.02 fC | 10.03 fC |
+| 200 mV | 18.8 fC | 17.8 fC | 19.9 fC |
+
+![Threshold charge against vth](plots/self_trigger_threshold.png)
+
+**Held value near the threshold.** An event only a little over the threshold crosses it close to
+its peak, and the detector, released after the discriminator's delay, misses part of the rising
+edge. With `vth` at `vref` + 50 mV the self-triggered reading against a detector released long
+before the event (same run):
+
+| Charge over the threshold charge | 1.03 | 1.1 | 1.25 | 1.5 | 1.75 | 2 | 2.5 | 4 |
+|---|---|---|---|---|---|---|---|---|
+| tt, % | −18.5 | −10.8 | −4.5 | −1.1 | 0.0 | +0.2 | +0.4 | +0.2 |
+| ss_m40C_3v0, % | −16.6 | −9.3 | −3.8 | −1.3 | −0.4 | −0.1 | +0.1 | +0.1 |
+| ff_85C_3v6, % | −19.6 | −11.9 | −5.2 | −1.7 | −0.4 | +0.1 | +0.3 | +0.1 |
+
+Events above 1.75 times the threshold charge read within 0.5 %. The +0.1 to +0.4 % well clear
+of the threshold is the floor of the comparison, part of it numerical.
+
+![Held error near the threshold](plots/self_trigger_near_threshold.png)
+
+**Dead time.** `pd_hold` follows the hit after two to three clocks (3.0 µs at the slowest
+phase, bench `self_trigger`). After the reader raises `start`, RESET (2 µs), SETTLE (20 µs) and
+the synchroniser of `start` take 24 to 25 µs before ARMED returns (sequencer testbench), so a
+pixel read at once is dead for about 28 µs an event.
+
+**Pile-up.** The detector keeps the maximum until `pd_hold`, so a second event in the 2 to 3 µs
+before it is not added but compared. Two equal 16 fC events 0.5, 1 and 2 µs apart read 100.1 to
+100.25 % of one event at tt, ss and ff (same run). A larger second event would be read in place
+of the first.
+
+**After an overload.** A 320 fC overload leaves the baseline low while it recovers, and an event
+read in that time reads low by the same amount. Error of a 16 fC event against its reading
+without the overload, by the wait after the overload (same run):
+
+| Wait | 10 µs | 15 µs | 20 µs | 30 µs | 50 µs |
+|---|---|---|---|---|---|
+| tt, % | −1.37 | −0.88 | −0.52 | −0.12 | +0.11 |
+| ss_m40C_3v0, % | −1.52 | −1.08 | −0.74 | −0.28 | +0.03 |
+| ff_85C_3v6, % | −1.23 | −0.65 | −0.26 | +0.05 | +0.25 |
+
+With the readout of the overload and SETTLE at 20 µs, the first event the channel accepts comes
+about 30 µs after the overload, where the error is under 0.3 %. A shorter SETTLE trades that
+error for dead time.
+
+![Error after an overload against the wait](plots/self_trigger_settle.png)
+
+![Pile-up](plots/self_trigger_pileup.png)
+
+**Noise triggers.** Devices are silent in a transient, so the rate of noise triggers is an
+estimate from `.noise` at `shaper_out` by Rice's rate of upward crossings, ν0 exp(−u²/2σ²),
+with the discriminator's offset budget (σ 2 mV) added to the noise in quadrature (bench `noise`,
+the run named under Results):
+
+| Corner | noise σ, mV | ν0, MHz | threshold for 1 Hz | rate at `vref` + 20 mV |
+|---|---|---|---|---|
+| tt_27C_3v3 | 5.45 | 4.88 | 32.2 mV, 18,300 e- | 12.8 kHz |
+| ss_m40C_3v0 | 5.15 | 4.86 | 30.6 mV, 16,700 e- | 6.9 kHz |
+| ff_85C_3v6 | 5.53 | 4.89 | 32.7 mV, 19,700 e- | 15.1 kHz |
+| sf_m40C_3v6 | 4.83 | 5.45 | 29.1 mV, 15,600 e- | 3.6 kHz |
+
+Near 1 Hz the rate falls by a decade for every 2.4 mV of threshold, so a pixel whose threshold
+sits 6 mV low fires about 180 times more often.
+
+![Noise-trigger rate against threshold](plots/noise_triggers.png)
+
+**Against normal mode.** A 16 fC event in self-triggered readout, the channel with its sequencer
+as cells, held against a twin front end released 0.5 µs before the event: 0.36 % at tt
+(row `self_trigger_held`, CI). `make self-trigger-runs` gives the other corners, an event 39 µs
+late in ARMED at ff, 85 °C, and an event at the first ARMED after a 320 fC overload
+(`doc/design_notes.md`).
+
 ## Curves
 
 All curves come from the same run and were drawn by `make datasheet-plots`.
