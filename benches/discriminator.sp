@@ -1,6 +1,6 @@
 * discriminator: trip point, hysteresis, delays, supply current and input capacitance
 .param vref=1.2 vth_level={vref+0.05} ib_current=2.5u
-.param rate=1e3 t_ramp=2u span_start=10m span_up=15m span_down=25m trip={vth_level}
+.param rate=1e3 t_ramp=2u span_start=100m span_up=15m span_down=25m trip={vth_level}
 .param t_top={t_ramp+0.2u+(span_start+span_up)/rate} t_end={t_top+(span_up+span_down)/rate}
 .param t_step10=200u t_step100={t_step10+1.5u}
 .csparam vref={vref} t_ramp={t_ramp} t_end={t_end} half={vdd_logic/2}
@@ -15,12 +15,14 @@ iib ib 0 {ib_current}
 
 * INPUT
 * At 1 mV/us the comparator's own delay moves the trip point by about 0.15 mV and the
-* hysteresis by about 0.3 mV. The steps come from the baseline and cross the trip point
-* measured on the ramp, so that the offset does not change the overdrive.
+* hysteresis by about 0.3 mV. The ramp starts 100 mV under vth, so that a trip point far
+* below vth is still found. The steps start 50 mV under the trip point measured on the ramp
+* (the baseline when the trip sits on vth) and cross it, so that the offset does not change
+* the overdrive.
 vin in_s 0 pwl(0 {vref} {t_ramp} {vref} {t_ramp+0.2u} {vth_level-span_start}
-+ {t_top} {vth_level+span_up} {t_end} {vth_level-span_down} {t_end+0.2u} {vref}
-+ {t_step10} {vref} {t_step10+1n} {trip+10m} {t_step10+0.5u} {trip+10m} {t_step10+0.5u+1n} {vref}
-+ {t_step100} {vref} {t_step100+1n} {trip+100m} {t_step100+0.5u} {trip+100m})
++ {t_top} {vth_level+span_up} {t_end} {vth_level-span_down} {t_end+0.2u} {trip-50m}
++ {t_step10} {trip-50m} {t_step10+1n} {trip+10m} {t_step10+0.5u} {trip+10m} {t_step10+0.5u+1n} {trip-50m}
++ {t_step100} {trip-50m} {t_step100+1n} {trip+100m} {t_step100+0.5u} {trip+100m})
 vin_small in in_s dc 0 ac 1
 
 xdisc in vth hit ib vdd vdd_logic 0 discriminator

@@ -4,6 +4,8 @@
 * step and a 10 GOhm shunt on every node (doc/design_notes.md).
 * Steps of up to 1 us: the baseline settles with the servo's 10 us time constant, and the
 * ramp's corners and the pulse at 900 us are breakpoints where ngspice steps finely again.
+* The run starts from the operating point with every source at 0 V rather than from uic, whose
+* state stopped ngspice at sf, -40 C when the discriminator released at 105 us.
 .option itl4=100 rshunt=1e10
 .param cdetector=50p ileak=100n charge=16f ramp=10u
 .include spice/channel.spice
@@ -47,7 +49,7 @@ xchan in shaper_out held vref ibias vinj_lo vinj_hi vth logic_low logic_low logi
 .control
 set num_threads=1
 save v(shaper_out) v(vdd)
-tran 100n 1m 0 1u uic
+tran 100n 1m 0 1u
 write startup.raw
 .endc
 .end

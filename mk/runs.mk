@@ -8,7 +8,7 @@ SELF_TRIGGER_CORNERS := tt_27C_3v3 ss_m40C_3v0 ff_85C_3v6
 SELF_TRIGGER_OUT ?= build/runs/self_trigger_curves
 SELF_TRIGGER_PLOTS ?= doc/plots
 
-.PHONY: transistor-inl crossings self-trigger-curves self-trigger-runs
+.PHONY: transistor-inl crossings self-trigger-curves self-trigger-runs discriminator-runs
 
 transistor-inl: all
 	signoff sim runs/transistor_inl.toml transistor_inl --corner tt_27C_3v3 --out build/runs/transistor_inl
@@ -47,4 +47,13 @@ self-trigger-runs: all
 	    bench=$${run%%:*}; corner=$${run##*:}; \
 	    grep "^$$bench $$corner: held_error_pct=" build/runs/self_trigger/$$bench-$$corner.log || \
 	        { echo "$$bench $$corner: no figures (build/runs/self_trigger/$$bench-$$corner.log)"; status=1; }; \
+	done; exit $$status
+
+# The kickback bench at the corners besides tt, beyond the discriminator's CI budget.
+KICKBACK_CORNERS := ss_m40C_3v0 ff_85C_3v6 sf_m40C_3v6
+
+discriminator-runs: all
+	@status=0; for corner in $(KICKBACK_CORNERS); do \
+	    signoff sim signoff/easel.toml kickback --corner $$corner --out build/runs/kickback/$$corner \
+	        | grep "^kickback " || status=1; \
 	done; exit $$status

@@ -80,13 +80,17 @@ def shaper_pulses(run, out, label):
 
 
 # NOISE
-def noise_spectrum(run, table, out, label):
+def noise_at_typical(run):
+    """Output noise density at typical and the shaper peak per electron of the same run."""
     folder = point(run, "noise", TYPICAL)
     spectra = read_raw(folder / "noise_spectra.raw")[-1]
     plot = read_raw(folder / "noise_pulse.raw")[-1]
     peak = find_peak(plot["time"], plot["v(shaper_out)"], BASELINE, PULSE_START, "positive")
-    per_electron = peak.amplitude / CHARGE_FC * ELECTRON_FC
-    freq, density = spectra["frequency"], spectra["onoise_spectrum"]
+    return spectra["frequency"], spectra["onoise_spectrum"], peak.amplitude / CHARGE_FC * ELECTRON_FC
+
+
+def noise_spectrum(run, table, out, label):
+    freq, density, per_electron = noise_at_typical(run)
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.loglog(freq, density * 1e9)
     enc_e = enc(freq, density, per_electron)
@@ -100,12 +104,7 @@ def noise_spectrum(run, table, out, label):
 
 # NOISE TRIGGERS
 def noise_triggers(run, out, label):
-    folder = point(run, "noise", TYPICAL)
-    spectra = read_raw(folder / "noise_spectra.raw")[-1]
-    plot = read_raw(folder / "noise_pulse.raw")[-1]
-    peak = find_peak(plot["time"], plot["v(shaper_out)"], BASELINE, PULSE_START, "positive")
-    per_electron = peak.amplitude / CHARGE_FC * ELECTRON_FC
-    freq, density = spectra["frequency"], spectra["onoise_spectrum"]
+    freq, density, per_electron = noise_at_typical(run)
     variance, rate = noise_variance(freq, density), crossing_rate(freq, density)
     threshold = trigger_threshold(variance, rate)
 

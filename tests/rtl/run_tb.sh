@@ -1,6 +1,11 @@
 #!/usr/bin/env bash
 set -u
 
+# With --count the run ends without error once the count of unlisted failures is printed, so
+# that a row can judge the count. A crash or a missing count fails either way.
+count_only=0
+[ "${1:-}" = "--count" ] && count_only=1
+
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build="$root/build/sequencer/tb"
 log="$build/tb_tm_sequencer.log"
@@ -47,4 +52,4 @@ if [ "$found" -ne "$count" ]; then
     exit 1
 fi
 echo "unlisted_failures = $unlisted"
-[ "$unlisted" -eq 0 ]
+[ "$count_only" -eq 1 ] || [ "$unlisted" -eq 0 ]

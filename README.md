@@ -170,6 +170,7 @@ Other targets:
 | `make transistor-inl` | runs the model bench's INL sweep on the transistor front end at tt (about 5 minutes), outside CI |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges (`runs/crossings.toml`), outside CI |
 | `make self-trigger-runs` | runs the self-triggered benches beyond CI's budget: bench `self_trigger` at ss, ff and sf, an event late in ARMED at ff and an event after an overload at tt (`runs/self_trigger.toml`, about 45 core-minutes, side by side) |
+| `make discriminator-runs` | runs the kickback bench at ss, ff and sf, beyond CI's budget (a few core-minutes) |
 | `make self-trigger-curves` | runs the datasheet's self-triggered curves (threshold, held error near the threshold, SETTLE after an overload, pile-up) at tt, ss and ff with ideal gating, and draws them into `doc/plots/` (about 17 core-minutes) |
 | `make datasheet-plots DATASHEET_RUN=build/signoff/easel` | writes the datasheet's curves into `doc/plots/` from one run of `signoff run signoff/easel.toml` |
 
@@ -190,7 +191,7 @@ above took 27.7 minutes with other work on the machine, and about 148 core-minut
 
 Six planted faults are caught on short rows: the servo's inputs swapped (row `gain`), the
 sequencer's reset polarity (row `sequencer_bench`, the tester bench), a shaper resistor drawn at
-twice its width in the schematic and the layout (row `model_charge_gain`), the discriminator's
+twice its width in the schematic and the layout (row `gain`), the discriminator's
 hysteresis feedback of the wrong sign (row `disc_trip`), a hit captured by a toggle instead of a
 set-only flop (row `sequencer_testbench`) and a missing via in one mirror unit (LVS of
 div_mirror).

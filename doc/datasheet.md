@@ -272,10 +272,15 @@ sits 6 mV low fires about 180 times more often.
 ![Noise-trigger rate against threshold](plots/noise_triggers.png)
 
 **Against normal mode.** A 16 fC event in self-triggered readout, the channel with its sequencer
-as cells, held against a twin front end released 0.5 µs before the event: 0.36 % at tt
-(row `self_trigger_held`, CI). `make self-trigger-runs` gives the other corners, an event 39 µs
-late in ARMED at ff, 85 °C, and an event at the first ARMED after a 320 fC overload
-(`doc/design_notes.md`).
+as cells, held against a twin front end released 0.5 µs before the event (schematic
+discriminator, servo, bias and level shifters, the other blocks extracted):
+
+| Case | Corner | Held against the twin | Run |
+|---|---|---|---|
+| 16 fC, 1.45 µs into ARMED | tt_27C_3v3 | 0.36 % | row `self_trigger_held`, the run named under Results |
+| the same | ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6 | 0.32, 0.58, 0.61 % | `make self-trigger-runs`, 2026-12-24 |
+| 16 fC, 39 µs into ARMED | ff_85C_3v6 | 0.55 % | the same |
+| 16 fC at the first ARMED, 30 µs after 320 fC | tt_27C_3v3 | 0.42 % | the same |
 
 ## Curves
 

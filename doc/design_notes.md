@@ -737,6 +737,47 @@ depending on how far `vth` sits from `in` (1.25 V against 1.1 V), a loading of 0
 pulse rather than a kick, but it was not traced further. The bench keeps the 16 fC pulse, the
 case of the 0.5 mV budget, and takes about 100 s a corner.
 
+## Self-triggered benches and their CI budget
+
+Bench `self_trigger` runs the channel with its sequencer as cells in self-triggered readout
+beside a normal-mode twin front end (ideal logic, released 0.5 us before the event and held 2 us
+after it). The sequencer passes RESET and SETTLE after reset before ARMED, 20 us at 1 MHz, which
+alone cost about 5 minutes a corner, so these benches run the clock at 4 MHz until 7.9 us
+(ARMED at 7.75 us) and at 1 MHz from there. The baseline is quiet until the event, so SETTLE's
+length does not bear on the reading there. The event crosses the threshold just after a clock
+edge, the slowest phase for the hold. The post checks that `pd_reset` stayed high over ARMED
+before the event, that the hit released the detector, and the handshake.
+
+Runs of 2026-12-24 (`signoff sim`, schematic discriminator, servo, bias and level shifters, the
+other blocks extracted; `make self-trigger-runs` for all but tt):
+
+| Bench, corner | held against the twin, % | hit to the detector's reset, ns | hit to `pd_hold`, us | CPU, s |
+|---|---|---|---|---|
+| `self_trigger`, tt_27C_3v3 | 0.36 | 1.03 | 3.00 | 443 |
+| `self_trigger`, ss_m40C_3v0 | 0.32 | 2.08 | 3.00 | 560 (an earlier run of the same deck) |
+| `self_trigger`, ff_85C_3v6 | 0.58 | 0.67 | 3.00 | 550 (an earlier run of the same deck) |
+| `self_trigger`, sf_m40C_3v6 | 0.61 | 1.58 | 2.01 | not timed alone |
+| `self_trigger_late` (event 39 us into ARMED), ff_85C_3v6 | 0.55 | 0.67 | 3.00 | 964 (with 50 Ohm logic pins) |
+| `self_trigger_overload` (16 fC at the first ARMED, 30 us after 320 fC), tt_27C_3v3 | 0.42 | 1.02 | 3.00 | 995 (with 50 Ohm logic pins) |
+
+The CPU times are from a machine running six to eight simulations at once; the whole of
+`make self-trigger-runs` took 3,526 s of user time (59 core-minutes) and 26 minutes with a CI
+run beside it. At four corners the bench needs about 33 core-minutes against the 16 that the
+plan gives it, so it runs at tt in CI (rows `self_trigger_held` and `self_trigger_release`), and
+the other corners, the late event and the overload case run as `make self-trigger-runs`, whose
+figures are the table above. The late event reads as the early one, since the detector is in
+reset for the whole wait, and the event after the overload is within 0.5 % once SETTLE has
+passed. At sf the crossing came 3 ns before a clock edge, so the hold followed after two
+clocks.
+
+The curves of the datasheet (threshold against charge, the held value near the threshold,
+SETTLE after an overload, pile-up) come from `make self-trigger-curves`, which replaces the
+sequencer's gating with an ideal latch released 3 ns after `hit`, the measured path, at tt, ss
+and ff (17 core-minutes). Two of its figures differ from the plan's estimates: an event reads
+within 0.5 % down to 1.75 times the threshold charge and falls below −1 % only under 1.5 times
+(the plan put the edge near twice the threshold), and the baseline 10 us after a 320 fC overload
+is 2.4 to 3.0 mV low rather than 10 to 17 mV.
+
 ## CI time with six configurations
 
 The CI run of commit 606343f (clean clone beside the shared folder, empty HOME, 8 cores,
