@@ -104,12 +104,13 @@ own:
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone of commit 606343f on 2026-12-24 (`signoff run`
+Figures from `bash .ci/run` in a clean clone of commit 80b82d9 on 2026-12-24 (`signoff run`
 of each configuration), worst over the four corners of the specification (tt_27C_3v3,
 ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6) unless a corner is named. The view says what was
 simulated: "extracted" means rgc_core, div_mirror, the shaper, the peak detector and the
-injector extracted from their layouts with the servo, the bias block and the level shifters as
-schematics with estimated wire loads, "model" the fitted Verilog-A model, "RTL" the sequencer
+injector extracted from their layouts with the servo, the bias block, the discriminator and the
+level shifters as schematics with estimated wire loads, "schematic" a block alone from its
+schematic, "model" the fitted Verilog-A model, "RTL" the sequencer
 as SystemVerilog in Icarus, "cell transistors" the sequencer synthesised onto the kit's
 standard cells and simulated as their transistors, and "gates" the flow's placed and routed
 cells.
@@ -118,33 +119,44 @@ cells.
 |---|---|---|---|---|
 | ENC, 50 pF and 100 nA detector | at most 5000 e- | 3337 e- | ff_85C_3v6 | extracted, .noise |
 | ENC at typical (stretch) | at most 3500 e- | 3102 e- | tt_27C_3v3 | extracted, .noise |
-| Charge gain at the shaper peak | 8 to 16 mV/fC | 10.39 to 11.67 mV/fC | all corners | extracted |
-| Peaking time | 90 to 110 ns | 98.5 ns | tt_27C_3v3 | extracted |
+| Charge gain at the shaper peak | 8 to 16 mV/fC | 10.35 to 11.63 mV/fC | all corners | extracted |
+| Peaking time | 90 to 110 ns | 98.9 ns | tt_27C_3v3 | extracted |
 | Baseline shift, leakage 0 to 500 nA | at most 10 mV | 0.40 mV | ss_m40C_3v0 | extracted |
 | Gain change, leakage 0 to 500 nA | at most 5 % | 0.12 % | tt_27C_3v3 | extracted |
-| Internal 16 fC injection against the bench source, 10 mismatch samples a corner | at most 15 % | 10.08 % | ss_m40C_3v0 sample 2 | extracted |
+| Internal 16 fC injection against the bench source, 10 mismatch samples a corner | at most 15 % | 10.17 % | ss_m40C_3v0 sample 2 | extracted |
 | Droop from 200 mV over 2 us | at most 2 mV | 0.001 mV | ff_85C_3v6 | extracted |
 | Servo loop phase margin | at least 60 deg | 81.7 deg | sf_m40C_3v6 | extracted |
 | Booster loop phase margin, 20 and 50 pF | at least 45 deg | 70.1 deg | sf_m40C_3v6 | extracted |
-| Shaper loop phase margin | at least 45 deg | 82.8 deg | ff_85C_3v6 | extracted |
+| Shaper loop phase margin | at least 45 deg | 82.7 deg | ff_85C_3v6 | extracted |
 | Peak detector loop phase margin, 0.1 to 65 uA | at least 45 deg | 57.5 deg | sf_m40C_3v6 | extracted |
 | Start-up to a baseline within 5 mV | at most 200 us | 141 us | ss_m40C_3v0 | extracted, sequencer as cell transistors |
-| Held peak per charge, whole channel | 8 to 16 mV/fC | 10.34 to 11.66 mV/fC | all corners | extracted, sequencer as cell transistors |
-| Test-mode error, held at `ready` against the detector pulse | at most 15 % | 10.11 % | ff_85C_3v6 | extracted, sequencer as cell transistors |
-| Idle power, both supplies, clock running | at most 3.5 mW | 1.88 mW | tt_27C_3v3 | extracted, sequencer as cell transistors |
-| `ready` low after `start` falls, `start` 2 ns after a clock edge | at most 3 us | 0.84 ns | ss_m40C_3v0 | extracted, sequencer as cell transistors |
-| `pd_reset_ext` to `pd_reset` | at most 50 ns | 1.14 ns | ss_m40C_3v0 | extracted, sequencer as cell transistors |
+| Held peak per charge, whole channel | 8 to 16 mV/fC | 10.27 to 11.56 mV/fC | all corners | extracted, sequencer as cell transistors |
+| Test-mode error, held at `ready` against the detector pulse | at most 15 % | 10.22 % | ff_85C_3v6 | extracted, sequencer as cell transistors |
+| `hit_seen` set by the injected pulse, low before it | set | set | all corners | extracted, sequencer as cell transistors |
+| Idle power, both supplies, clock running | at most 3.5 mW | 2.08 mW | tt_27C_3v3 | extracted, sequencer as cell transistors |
+| `ready` low after `start` falls, `start` 2 ns after a clock edge | at most 3 us | 0.99 ns | ss_m40C_3v0 | extracted, sequencer as cell transistors |
+| `pd_reset_ext` to `pd_reset` | at most 50 ns | 1.06 ns | ss_m40C_3v0 | extracted, sequencer as cell transistors |
 | Held drift over 50 us of tracking | at most 3.5 mV | 2.51 mV | ff_85C_3v6 | extracted |
 | Least saturation margin at rest | at least 100 mV | 138 mV | ss_m40C_3v0 | extracted |
-| Model charge gain against transistors | at most 5 % | 0.50 % | tt_27C_3v3 | model and extracted |
-| Compiled model against its own equations | at most 1 % | 0.0052 % | sf_m40C_3v6 | model |
-| Model charge gain | 8 to 16 mV/fC | 10.33 to 11.62 mV/fC | all corners | model |
+| Model charge gain against transistors | at most 5 % | 0.43 % | tt_27C_3v3 | model and extracted |
+| Compiled model against its own equations, comparator trip included | at most 1 % | 0.018 % | ss_m40C_3v0 | model |
+| Model comparator against the discriminator: trip and release, delays | at most 200 µV, 2 % | 11.9 µV, 0.054 % | sf, ff | model and schematic |
+| Model charge gain | 8 to 16 mV/fC | 10.30 to 11.58 mV/fC | all corners | model |
 | Held INL, 10,000 to 200,000 e- (stretch) | at most 1 % | 0.064 % | sf_m40C_3v6 | model |
-| Tester checks failed, around the model, injections judged at 2 % | 0 | 0 | tt_27C_3v3 | model and RTL |
+| Tester checks failed, around the model, injections judged at 2 %, `hit_seen` and one self-triggered event | 0 | 0 | tt_27C_3v3 | model and RTL |
 | Tester checks failed, around the transistors | 0 | 0 | tt_27C_3v3 | extracted and RTL |
 | Outputs unknown after reset | 0 | 0 | | RTL |
+| Sequencer testbench cases failed, not on the list of misses | 0 | 0 | | RTL |
 | Routing, antenna and DRC violations of the sequencer | 0 | 0 | | gates, stock OpenROAD flow |
-| Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 599.4 ns, 0.201 ns | fast corner for hold | gates, stock OpenROAD flow |
+| Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 599.3 ns, 0.248 ns | fast corner for hold | gates, stock OpenROAD flow |
+| Discriminator trip against `vth`, 10 mismatch samples a corner | within 6 mV | −2.61 to +1.80 mV | ff sample 5, ss sample 3 | schematic |
+| Discriminator hysteresis, the same samples | 3 to 10 mV | 4.07 to 8.44 mV | ss, ff | schematic |
+| Discriminator delay at 10 and 100 mV overdrive | at most 40 and 15 ns | 27.0 and 9.6 ns | ff, ss | schematic |
+| Discriminator current from `vdd` and input capacitance | at most 60 µA and 100 fF | 53.6 µA, 79.4 fF | sf, ff | schematic |
+| Kickback on `shaper_out`, 16 fC | at most 0.5 mV | 0.118 mV | tt_27C_3v3 | extracted and schematic |
+| Self-triggered 16 fC event against normal mode | at most 2 % | 0.36 % | tt_27C_3v3 | extracted, sequencer as cell transistors |
+| `hit` to the detector's reset | at most 10 ns | 1.03 ns | tt_27C_3v3 | extracted, sequencer as cell transistors |
+| Threshold for 1 Hz of noise triggers, an estimate | 10,000 to 30,000 e- | 15,600 to 19,700 e- | sf, ff | extracted, .noise |
 
 The drawn blocks' own rows, each on the extracted block alone: booster loop margin 70.3 deg,
 mirror error 0.113 %, shaper loop margin 83.0 deg, droop 0.001 mV and injected charge
@@ -152,17 +164,17 @@ mirror error 0.113 %, shaper loop margin 83.0 deg, droop 0.001 mV and injected c
 
 Further figures of the same run, with no limit:
 
-- ENC contributions at tt: the booster 2480 e-, the diverting mirror 998 e-, the detector's
+- ENC contributions at tt: the booster 2477 e-, the diverting mirror 1001 e-, the detector's
   shot noise 263 e-, each alone. The rest of the total in quadrature comes from the shaper and
   the other blocks.
-- Supply sensitivity: a 1 mV, 2 ns step on `vdd` moves `shaper_out` by -526 mV at tt, the
-  same as -47.9 fC of detector charge per mV. `in` follows `vdd`, because the booster holds its
+- Supply sensitivity: a 1 mV, 2 ns step on `vdd` moves `shaper_out` by -523 mV at tt, the
+  same as -47.7 fC of detector charge per mV. `in` follows `vdd`, because the booster holds its
   source-gate voltage, so the 50 pF of the detector passes C dV into the shaper. The
   specification sets no limit on it. Supplies for the channel must be quiet to a level that
   this figure sets (for example 0.1 mV of `vdd` noise in the shaper's band is about 5 fC).
-- Noise held in normal mode: the shaper output carries 4.85 to 5.55 mV rms of noise (from
+- Noise held in normal mode: the shaper output carries 4.83 to 5.53 mV rms of noise (from
   .noise, sf and ff). A detector that tracks the baseline holds its maximum, which after 2 us
-  of tracking was 14.3 to 15.9 mV and after 50 us 16.4 to 19.0 mV above the baseline (bench
+  of tracking was 14.2 to 15.8 mV and after 50 us 16.3 to 18.9 mV above the baseline (bench
   `pd_drift_noise`, one seeded record a corner, so about three sigma; an estimate, because
   devices are silent in a transient). Normal-mode readings therefore carry this pedestal when
   the detector tracks long before an event.
@@ -174,9 +186,9 @@ Further figures of the same run, with no limit:
   2.47 to 3.08 mV low and a 550 mV pulse 6.1 to 8.1 mV low at the four corners.
 - Transistor INL at tt, 10,000 to 200,000 e-: 0.094 % (`make transistor-inl` on 2026-12-24,
   extracted blocks as in this run), beside the model's 0.031 % at tt.
-- Model speed: the tester's sequence with two readings an injection took 855.5 s on the
-  transistor front end and 1.82 s on the model in the same run of bench `tester_speed` at tt,
-  a speed-up of 471. Both runs had the sequencer as RTL in d_cosim, and the run shared the
+- Model speed: the tester's sequence with two readings an injection and one self-triggered event took 1295 s on the
+  transistor front end and 1.99 s on the model in the same run of bench `tester_speed` at tt,
+  a speed-up of 649. Both runs had the sequencer as RTL in d_cosim, and the run shared the
   machine with every other run of the sign-off, so the figure moves with the load.
 
 ## Self-triggered readout
@@ -191,11 +203,11 @@ while it waits. Its figures at the four corners, 10 mismatch samples each (bench
 | trip point against `vth` | −2.6 to +1.8 mV | within 6 mV |
 | hysteresis | 4.1 to 8.4 mV | 3 to 10 mV |
 | delay at 10 mV overdrive | 27.0 ns | 40 ns |
-| delay at 100 mV overdrive, at `hit` | 9.7 ns | 15 ns |
+| delay at 100 mV overdrive, at `hit` | 9.6 ns | 15 ns |
 | `hit` to the detector's reset, through the gating and level shifter (tt) | 1.0 ns | 10 ns |
 | current from `vdd` | 53.6 µA | 60 µA |
 | input capacitance | 79.4 fF | 100 fF |
-| kickback on `shaper_out`, 16 fC | 0.12 mV (tt) | 0.5 mV |
+| kickback on `shaper_out`, 16 fC | 0.29 mV (ss, `make discriminator-runs`) | 0.5 mV |
 
 **Threshold against charge.** The smallest charge whose pulse fires the discriminator, by
 bisection (`make self-trigger-curves`, transistor front end with the sequencer's gating as an

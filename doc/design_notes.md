@@ -735,7 +735,41 @@ of input capacitance before the trip. A first version of the bench also ran a 48
 both discriminators sat above their thresholds. We read it as the input device's capacitance
 depending on how far `vth` sits from `in` (1.25 V against 1.1 V), a loading of 0.15 % of that
 pulse rather than a kick, but it was not traced further. The bench keeps the 16 fC pulse, the
-case of the 0.5 mV budget, and takes about 100 s a corner.
+case of the 0.5 mV budget. It runs at tt in CI, since the discriminator's benches would take
+about 10 core-minutes at four corners against a budget of 8; `make discriminator-runs` runs
+the other corners. On 2026-12-24 (`signoff sim`, schematic): 0.118 mV at tt, 0.290 mV at
+ss_m40C_3v0, 0.123 mV at ff_85C_3v6 and 0.254 mV at sf_m40C_3v6, 84 to 367 s a corner on a
+loaded machine.
+
+## Start-up from uic at sf
+
+With the discriminator in the front end the start-up bench stopped at sf_m40C_3v6 with
+"timestep too small, trouble with node vref" at 104.6 us, where the settling baseline passed
+the discriminator's release level (1.245 V). Steps of at most 0.25 us and a larger gmin
+stopped at the same point, while a threshold of 1.4 V, trtol 1 and a start from the operating
+point instead of `uic` all ran. With every source at 0 V at the start both starts describe the
+same state, and the operating point's is a consistent one, so the bench now starts from it.
+Its four corners then gave settling times of 121.5, 140.7, 104.2 and 118.8 us at tt, ss, ff and
+sf (`signoff sim`, 116 to 136 s a corner).
+
+## Faults that ended in an error
+
+The first CI run with the discriminator failed two planted faults although each broke its
+bench. signoff counts a fault as caught only when an item of its row goes from pass to fail,
+and an error is neither:
+
+- With the hysteresis of the wrong sign, the trip point at ff_85C_3v6 sat more than 10 mV
+  under `vth`, below the start of the ramp, so `hit` was high from the start and the trip
+  measure failed. The ramp now starts 100 mV under `vth`, and the delay steps start 50 mV under
+  the trip point found on the ramp. The faulty cell then reads −64.6 mV at ff and the good one
+  is unchanged.
+- The testbench bench exited with an error on its 132 unlisted failures, so the row had no
+  value. `tests/rtl/run_tb.sh --count` ends without error once the count is printed, and the
+  row judges it. A crash or a missing count still fails.
+
+The shaper fault now aims at row `gain` instead of `model_charge_gain`. Both rows see the halved
+RF1 (the model is fitted to the same transistors), but the model bench at four corners made
+that fault the last of the faults phase, about 6 minutes after the spec check.
 
 ## Self-triggered benches and their CI budget
 
@@ -884,8 +918,42 @@ Design failures on the way:
   in the last clock of RESET, the mode flags and the RESET drive change on one edge and
   `pd_reset` could show a glitch under a nanosecond.
 
+## CI time with the discriminator and self-triggered readout
+
+The CI run of commit 80b82d9 (clean clone beside the shared folder, empty HOME, 8 cores,
+`/usr/bin/time` around `.ci/run`, nothing else running on the machine but the end of one
+kickback run in its first six minutes) took 29 min 14 s with 11,565 core-seconds of user and
+114 of system time, about 195 core-minutes against 148 for the run of 606343f. Every
+configuration ended SIGNOFF PASS. The spec check of easel.toml took 1512 s and its five faults
+204 s (the last the reset-polarity fault, whose tester bench characterises the model first).
+
+The 47 core-minutes added, as estimated from the separate runs above: the four channel transients about 15
+(larger sequencer and the discriminator), bench `discriminator` about 3 at 40 runs, `kickback`
+at tt and `self_trigger` at tt about 9, the model, tester and loop benches, which now carry the
+discriminator in the front end, most of the rest, and the two new faults under 1.
+
+The wall time is over the 28 minutes aimed for, by 1.2 minutes, while the CPU time over 8 cores
+is 24 minutes. Every run starts at once, so the four channel transients (about 1000 s of CPU
+each) share the cores with about a hundred shorter runs and end after 25 minutes, and the faults
+follow. A first CI run of these sources (commit 7aaf3ca), with five self-triggered runs of
+`make self-trigger-runs` beside it for its first 20 minutes, took 36 min 54 s and failed two
+faults and the start-up bench at sf (notes above). Not tried yet: running the other decks'
+mismatch samples at a lower priority than the channel transients, and a shorter model
+characterisation in the reset-polarity fault.
+
 ## Open points
 
 - The injector's own row reads 9.92 % at ss against 12 %, under the 20 % margin aimed for,
   because the cap_cmim corner alone is 10 % (note above).
 - Large pulses read further low since the detector's mend (pedestal table above).
+- CI took 29.2 minutes, over the 28 aimed for (note above).
+- A `hit` stuck high from power-up never makes the edge that sets `hit_seen`, so the tester's
+  check that `hit_seen` is low before the injection cannot see it. The tester fails that
+  channel on the other checks (five failures), and the case stays in `tests/test_tester.py` as
+  an expected failure.
+- If `test` or `self_trig` changes in the last clock of RESET, `pd_reset` could glitch for
+  under a nanosecond (sequencer note above).
+- The 0.74 mV difference on a 48 fC pulse in the first kickback bench was not traced.
+- The self-triggered benches, the kickback bench at ss, ff and sf and the curves are outside
+  CI (`make self-trigger-runs`, `make discriminator-runs`, `make self-trigger-curves`), with
+  the results of 2026-12-24 above.
