@@ -40,7 +40,7 @@ xchan in shaper_out held vref ibias vinj_lo vinj_hi vth clk rst_n test start pd_
 
 .control
 set num_threads=1
-save v(held) v(shaper_out) v(ready) v(start) v(hit_seen) v(xchan.hit) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
+save v(held) v(shaper_out) v(vref) v(ready) v(start) v(hit_seen) v(xchan.hit) v(xchan.inj_fire) v(xchan.pd_reset) v(vdd) v(vdd_logic) i(vsupply) i(vsupply_logic)
 tran 10n 72.5u
 write channel.raw
 .endc

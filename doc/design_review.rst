@@ -329,3 +329,9 @@ test or run in this project that covers each finding.
      - ``make self-trigger-runs`` (a 16 fC event at the first ARMED after a 320 fC overload,
        at tt, recorded in ``doc/design_notes.md``); ``make self-trigger-curves`` (error against
        the wait, ideal gating)
+   * - G1
+     - With mismatch the servo offset put the baseline 66 mV from ``vref``, the detector's
+       reset level, and held read 15.2 % high at ss.
+     - serious
+     - Servo load degenerated, load and pair enlarged.
+     - rows ``inject_held``, ``baseline_offset``, ``held_small_charge``

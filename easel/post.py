@@ -117,16 +117,34 @@ def leak(folder):
             "gain_change_pct": abs(after.amplitude / before.amplitude - 1) * 100}
 
 
-# The injection bench starts its pulse earlier than the others, and fires 1 us after it.
-INJECT_PULSE_START = 0.3e-6
-INJECTION_START = 1.3e-6
+# The injection bench's readings: event, and ready 3 us after it with 0.5 us more
+INJECT_EVENT = 1.2e-6
+INJECT_READ = 4.7e-6
+SMALL_CHARGE_FC = 4.0
+
+
+def held_reading(path):
+    """held at the reading time less vref, as the tester's ADC reads it."""
+    plot = read_raw(path)[-1]
+    time = plot["time"]
+    return sample(time, plot["v(held)"], INJECT_READ) - sample(time, plot["v(vref)"], INJECT_READ)
 
 
 def inject(folder):
-    # The bench pulse's search ends before the internal injection, which may be the larger.
-    bench = shaper_peak(folder / "inject.raw", INJECT_PULSE_START, stop=INJECTION_START - 0.01e-6)
-    internal = shaper_peak(folder / "inject.raw", INJECTION_START)
-    return {"error_pct": abs(internal.amplitude / bench.amplitude - 1) * 100}
+    bench = shaper_peak(folder / "inject_bench.raw", INJECT_EVENT)
+    internal = shaper_peak(folder / "inject_internal.raw", INJECT_EVENT)
+    held_bench = held_reading(folder / "inject_bench.raw")
+    held_internal = held_reading(folder / "inject_internal.raw")
+    held_small = held_reading(folder / "inject_small.raw")
+
+    # BASELINE AGAINST THE DETECTOR'S RESET LEVEL
+    time, reference = waveform(folder / "inject_bench.raw", "v(vref)")
+    offset = bench.baseline - baseline(time, reference, INJECT_EVENT, (0.5e-6, 0.01e-6))
+    return {"error_pct": abs(internal.amplitude / bench.amplitude - 1) * 100,
+            "held_error_pct": (held_internal / held_bench - 1) * 100,
+            "baseline_offset_mv": offset * 1e3,
+            "held_mv_fc": held_bench * 1e3 / CHARGE_FC,
+            "held_small_mv_fc": held_small * 1e3 / SMALL_CHARGE_FC}
 
 
 def crossing(time, value, level, after=0.0, rising=True):
@@ -158,13 +176,14 @@ POWER_WINDOW = (5.25e-6, 7.25e-6)
 
 def channel(folder):
     plot = read_raw(folder / "channel.raw")[-1]
-    time, held, shaper = plot["time"], plot["v(held)"], plot["v(shaper_out)"]
+    time, held = plot["time"], plot["v(held)"]
     logic = float(np.median(plot["v(vdd_logic)"]))
 
     # NORMAL-MODE EVENT
-    # A peak detector's reading is held against the baseline, never against its own level
-    # before the event, which the peak overwrites.
-    normal = sample(time, held, EVENT + 1.5e-6) - baseline(time, shaper, EVENT)
+    # held is read against vref, the detector's reset level, as the ADC reads it, never
+    # against its own level before the event, which the peak overwrites.
+    reference = plot["v(vref)"]
+    normal = sample(time, held, EVENT + 1.5e-6) - sample(time, reference, EVENT + 1.5e-6)
 
     # TEST-MODE SEQUENCE
     fire = crossing(time, plot["v(xchan.inj_fire)"], logic / 2, after=EVENT)
@@ -173,7 +192,7 @@ def channel(folder):
     ready = crossing(time, plot["v(ready)"], logic / 2, after=fire)
     if ready is None:
         raise SystemExit("ready never rose after the injection")
-    test = sample(time, held, ready + 0.5e-6) - baseline(time, shaper, fire)
+    test = sample(time, held, ready + 0.5e-6) - sample(time, reference, ready + 0.5e-6)
 
     # EXTERNAL RESET
     reset = crossing(time, plot["v(xchan.pd_reset)"], logic / 2, after=EXTERNAL_RESET - 0.1e-6)

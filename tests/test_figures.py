@@ -36,9 +36,22 @@ def test_leakage_baseline_and_gain_change():
     assert figures["gain_change_pct"] == pytest.approx(10.0, abs=0.05)
 
 
-@pytest.mark.parametrize("case", ["inject_over", "inject_under"])
-def test_injection_error_both_ways(case):
-    assert post.inject(CASES / case)["error_pct"] == pytest.approx(20.0, abs=0.05)
+@pytest.mark.parametrize("case, held_error, offset, small", [("inject_over", 20.0, 3.0, 10.0),
+                                                             ("inject_under", -20.0, -3.0, 11.0)])
+def test_injection_errors_both_ways(case, held_error, offset, small):
+    figures = post.inject(CASES / case)
+    assert figures["error_pct"] == pytest.approx(20.0, abs=0.05)
+    assert figures["held_error_pct"] == pytest.approx(held_error, abs=0.05)
+    assert figures["baseline_offset_mv"] == pytest.approx(offset, abs=0.01)
+    assert figures["held_mv_fc"] == pytest.approx(9.375, abs=0.005)
+    assert figures["held_small_mv_fc"] == pytest.approx(small, abs=0.005)
+
+
+def test_injection_fails_without_its_small_pulse(tmp_path):
+    for reading in ("bench", "internal"):
+        (tmp_path / f"inject_{reading}.raw").write_bytes((CASES / "inject_over" / f"inject_{reading}.raw").read_bytes())
+    with pytest.raises(FileNotFoundError):
+        post.inject(tmp_path)
 
 
 def test_supply_step_as_charge():
@@ -48,9 +61,9 @@ def test_supply_step_as_charge():
     assert figures["step_fc_per_mv"] == pytest.approx(-30.0, abs=0.05)
 
 
-def test_channel_reads_held_against_the_baseline():
+def test_channel_reads_held_against_vref():
     figures = post.channel(CASES / "channel")
-    assert figures["held_mv_fc"] == pytest.approx(9.6875, abs=0.01)
+    assert figures["held_mv_fc"] == pytest.approx(10.0, abs=0.01)
     assert figures["test_error_pct"] == pytest.approx(20.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(1.662, abs=0.001)
     assert figures["ready_release_us"] == pytest.approx(2.0, abs=0.002)

@@ -111,11 +111,24 @@ def leak():
     shaper_case(HERE / "leak" / "leak_500na.raw", [(1e-6, 0.176)], 1.6e-6, base=1.203)
 
 
+def inject_case(name, base, internal, held_internal, held_small):
+    # Three readings on vref at 1.201 V, each from an event at 1.2 us: the 16 fC bench pulse
+    # peaks 160 mV over the baseline and leaves held 150 mV over vref, the 4 fC pulse leaves
+    # held_small and the injection peaks at internal and leaves held_internal. held rises
+    # 50 ns after the event and is read at 4.7 us.
+    vref = 1.201
+    for reading, peak, held in (("bench", 0.16, 0.15), ("small", 0.04, held_small),
+                                ("internal", internal, held_internal)):
+        def levels(time, held=held):
+            return {"v(held)": np.where(time > 1.25e-6, vref + held, vref), "v(vref)": np.full(time.size, vref)}
+        shaper_case(HERE / name / f"inject_{reading}.raw", [(1.2e-6, peak)], 4.8e-6, base=base, extra=levels)
+
+
 def inject():
-    # Internal injection 1.2 and 0.8 times the bench pulse, both 20 %. The bench pulse ends
-    # 450 ns after its start, as the shaper's does, so the injection's baseline is flat.
-    shaper_case(HERE / "inject_over" / "inject.raw", [(0.3e-6, 0.16), (1.3e-6, 0.192)], 1.6e-6, length=0.45e-6)
-    shaper_case(HERE / "inject_under" / "inject.raw", [(0.3e-6, 0.16), (1.3e-6, 0.128)], 1.6e-6, length=0.45e-6)
+    # The injection 1.2 and 0.8 times the bench pulse at the shaper peak and at held, so 20 %
+    # either way, on baselines 3 mV over and under vref, and 4 fC read as 10 and 11 mV/fC.
+    inject_case("inject_over", 1.204, 0.192, 0.18, 0.04)
+    inject_case("inject_under", 1.198, 0.128, 0.12, 0.044)
 
 
 def supply():
@@ -129,8 +142,8 @@ def step(time, at, low, high, edge=20e-9):
 
 
 def channel(name="channel", seen_rise=62.1e-6, seen_fall=None):
-    # Shaper baseline 1.205 V. held creeps to 1.23 V before the 7.5 us event and reads
-    # 1.36 V after it (155 mV, 9.6875 mV/fC), then 124 mV over the baseline at ready
+    # Shaper baseline 1.205 V on vref at 1.2 V. held creeps to 1.23 V before the 7.5 us event
+    # and reads 1.36 V after it (160 mV over vref, 10 mV/fC), then 128 mV over vref at ready
     # (20 % low). Logic edges take 20 ns, so their half levels are 10 ns after they start.
     # pd_reset crosses 12 ns after the external reset at 4.3 us, ready falls 2 us after
     # start, and the supplies draw 0.5 mA at 3.3 V and 10 uA at 1.2 V. hit_seen rises at
@@ -141,7 +154,7 @@ def channel(name="channel", seen_rise=62.1e-6, seen_fall=None):
     held = np.where(time < 4.8e-6, 1.2, 1.2 + 0.03 * (time - 4.8e-6) / 2.7e-6)
     held = np.where(time > 7.55e-6, 1.36, held)
     held = np.where(time > 20e-6, 1.2, held)
-    held = np.where(time > 62.05e-6, 1.205 + 0.124, held)
+    held = np.where(time > 62.05e-6, 1.2 + 0.128, held)
     reset = np.maximum(step(time, 4.302e-6, 0, 1.2) - step(time, 4.802e-6, 0, 1.2), 0)
     reset = np.maximum(reset, 1.2 - step(time, 1e-6, 0, 1.2))
     fire = step(time, 62e-6, 0, 1.2) - step(time, 66e-6, 0, 1.2)
@@ -150,7 +163,8 @@ def channel(name="channel", seen_rise=62.1e-6, seen_fall=None):
     seen = step(time, seen_rise, 0, 1.2) if seen_rise is not None else np.zeros(time.size)
     if seen_fall is not None:
         seen = np.maximum(seen - step(time, seen_fall, 0, 1.2), 0)
-    vectors = {"v(held)": held, "v(shaper_out)": shaper, "v(ready)": ready, "v(start)": start,
+    vectors = {"v(held)": held, "v(shaper_out)": shaper, "v(vref)": np.full(time.size, 1.2),
+               "v(ready)": ready, "v(start)": start,
                "v(xchan.inj_fire)": fire, "v(xchan.pd_reset)": reset, "v(hit_seen)": seen,
                "v(vdd)": np.full(time.size, 3.3), "v(vdd_logic)": np.full(time.size, 1.2),
                "i(vsupply)": np.full(time.size, -0.5e-3), "i(vsupply_logic)": np.full(time.size, -10e-6)}

@@ -35,8 +35,8 @@ the stock OpenROAD flow. `doc/` holds the datasheet, the design review and the d
 | Pin | Direction | Domain | Use |
 |---|---|---|---|
 | `in` | input | analog | detector anode (50 pF, up to 500 nA leakage), injector output |
-| `shaper_out` | output | analog | shaped pulse on a baseline at `vref`, drives a 5 pF sampling load |
-| `held` | output | analog | peak-held voltage, read against the baseline, drives 5 pF |
+| `shaper_out` | output | analog | shaped pulse on a baseline at `vref` (within 2 mV with mismatch), drives a 5 pF sampling load |
+| `held` | output | analog | peak-held voltage, reset to `vref` and read against it, drives 5 pF |
 | `vref` | input | analog | 1.2 V baseline reference |
 | `ibias` | input | analog | 10 µA bias current sourced into the pin |
 | `vinj_lo`, `vinj_hi` | input | analog | injection levels, 100 mV apart for 16 fC (1.0 V and 1.1 V) |

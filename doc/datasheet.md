@@ -31,8 +31,8 @@ the analog channel in sg13_hv MOS at 3.0 to 3.6 V, the test logic in sg13g2_stdc
 | Pin | Direction | Domain | Use |
 |---|---|---|---|
 | `in` | input | analog | detector anode (50 pF, up to 500 nA leakage), injector output |
-| `shaper_out` | output | analog | shaped pulse on a baseline at `vref`, drives a 5 pF sampling load |
-| `held` | output | analog | peak-held voltage, read against the baseline, drives 5 pF |
+| `shaper_out` | output | analog | shaped pulse on a baseline at `vref` (within 2 mV with mismatch), drives a 5 pF sampling load |
+| `held` | output | analog | peak-held voltage, reset to `vref` and read against it, drives 5 pF |
 | `vref` | input | analog | 1.2 V baseline reference |
 | `ibias` | input | analog | 10 µA bias current sourced into the pin |
 | `vinj_lo`, `vinj_hi` | input | analog | injection levels, 100 mV apart for 16 fC (1.0 V and 1.1 V) |
@@ -66,10 +66,12 @@ never before, because they would forward-bias the injector's PMOS junctions.
 ## Operation
 
 In normal mode (`test` low) a detector pulse gives a positive pulse on `shaper_out` that peaks
-100 ns after the charge arrives, and `held` keeps its maximum. The ADC reads `held` against the
-baseline (`vref`), and `pd_reset_ext` clears the detector through gating only, with no flop in
-the path. The servo keeps the shaper baseline at `vref`, so detector leakage never reaches the
-shaper.
+100 ns after the charge arrives, and `held` keeps its maximum. `pd_reset_ext` clears the
+detector to `vref` through gating only, with no flop in the path, and the ADC reads `held`
+against `vref`. The servo keeps the shaper baseline at `vref` for any detector leakage. With
+mismatch the baseline lies within −1.8 to +1.6 mV of `vref` (ten samples at each corner,
+sigma about 1 mV), so `held` less `vref` follows small charges: a 4 fC pulse reads 9.4 to
+12.0 mV/fC, against 10.2 to 11.5 mV/fC at the shaper peak for 16 fC.
 
 In test mode (`test` high) each rising `start` runs one injection:
 
