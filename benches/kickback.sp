@@ -4,6 +4,9 @@
 * hit stays high. Their shaper outputs differ by what the switching discriminator puts back on its
 * input, its change of input capacitance included.
 .param cdetector=50p ibias=10u ileak=100n charge=16f
+* KLU: with the default solver the operating point of the two front ends at ss, -40 C failed its
+* gmin and source stepping and left a transient op with the detector node still charging.
+.option klu
 .include benches/bench_sources.inc
 .include spice/front_end.spice
 .include spice/wire_loads.spice

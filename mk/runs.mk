@@ -55,5 +55,5 @@ KICKBACK_CORNERS := ss_m40C_3v0 ff_85C_3v6 sf_m40C_3v6
 discriminator-runs: all
 	@status=0; for corner in $(KICKBACK_CORNERS); do \
 	    signoff sim signoff/easel.toml kickback --corner $$corner --out build/runs/kickback/$$corner \
-	        | grep "^kickback " || status=1; \
+	        | grep "^kickback $$corner: kickback_mv=" || status=1; \
 	done; exit $$status

@@ -972,8 +972,8 @@ The mend, in `cells/servo_ota.sch`:
 - The degeneration lifts the load's drain to about 1 V, above the second stage's gate voltage,
   so MN3 has a 125 kOhm source resistor (R5) that lifts `x` with it and keeps MN2 saturated.
 - R5 cuts the second stage's transconductance to about 7 uS, and the 50 kOhm nulling resistor
-  then left a right-half-plane zero near 180 kHz. RZ is now 225 kOhm, above 1/g_m of the
-  degenerated stage at every corner since both are rppd.
+  then left a right-half-plane zero near 180 kHz. RZ is now 225 kOhm, above the stage's 1/g_m
+  of about 140 kOhm, and R5 and RZ are both rppd, so they track over the corners.
 
 In scratch decks of the front end's operating point (not kept), with mismatch on one group of
 servo devices at a time, 20 samples at tt, the pair gave 0.59 mV of offset sigma, the load
@@ -1002,12 +1002,44 @@ crossing) the baseline stayed within −1.78 to +1.64 mV of `vref`, `inject_held
 −10.11 to +10.15 %, the 4 fC reading at 9.17 to 11.33 mV/fC and the servo margin at 77.9 to
 79.1 deg.
 
+The runs outside CI were repeated on the mended servo on 2026-12-25. `make self-trigger-runs`
+read 0.34, 0.66 and 0.50 % at ss, ff and sf, 0.58 % for the late event at ff and 0.41 % after
+the overload at tt. `make discriminator-runs` read a kickback of 0.278, 0.118 and 0.242 mV at
+ss, ff and sf, and `make transistor-inl` an INL of 0.049 % at tt. In `make self-trigger-curves`
+the baseline recovers more slowly after a 320 fC overload than with the old servo, so a 16 fC
+event 30 us after it reads −0.62 to −0.18 % where it read −0.28 to +0.05 %. The datasheet
+carries these figures. Failures in those runs:
+
+- The kickback bench at ss_m40C_3v0 stopped because its discriminator never switched. The
+  operating point of its two front ends failed gmin and source stepping, and the transient op
+  that ngspice falls back to left `in` at 1.17 V, still charging. The deck now uses KLU, which
+  converges there (0.278 mV, and 0.1127 mV at tt as before). `rshunt=1e10 itl1=500` converged
+  too (0.274 mV). The make target had passed that failure, because its grep took any line
+  beginning with the bench's name. It now takes only the figure.
+- `make transistor-inl` stopped with "unknown subckt", because `runs/transistor_inl.toml` did
+  not list the discriminator among its cells since the discriminator joined the front end. It
+  does now.
+- Without R5 the servo margin was 81.3 to 83.3 deg, but bench `startup` at sf_m40C_3v6 stopped
+  with "timestep too small" at `vref`, so R5 stays.
+
+## CI time with the held reading
+
+The CI run of commit 32a67b3 (clean clone beside the shared folder, empty HOME, 8 cores,
+`/usr/bin/time` around `.ci/run`, nothing else running on the machine) took 23 min 5 s with
+9,308 core-seconds of user and 107 of system time, about 157 core-minutes. Every configuration
+ended SIGNOFF PASS. The spec check of easel.toml took 1219 s and its five faults 134 s. Bench
+`inject` now runs three short transients a sample from the operating point with KLU and steps
+of up to 20 ns, about 22 core-seconds a sample with eight runs at once (`signoff sim` of bench
+`inject`, 2026-12-25). The single 1.6 us transient at 1 ns steps that it replaces took about 20
+core-seconds a sample alone (note above). The run of 80b82d9 took 195 core-minutes and 29.2
+minutes. This run's transistor run of `tester_speed` took 1028 s against 1295 s there, and no
+other bench was timed alone in both, so the rest of the difference is not traced.
+
 ## Open points
 
 - The injector's own row reads 9.92 % at ss against 12 %, under the 20 % margin aimed for,
   because the cap_cmim corner alone is 10 % (note above).
 - Large pulses read further low since the detector's mend (pedestal table above).
-- CI took 29.2 minutes, over the 28 aimed for (note above).
 - A `hit` stuck high from power-up never makes the edge that sets `hit_seen`, so the tester's
   check that `hit_seen` is low before the injection cannot see it. The tester fails that
   channel on the other checks (five failures), and the case stays in `tests/test_tester.py` as
@@ -1017,4 +1049,4 @@ crossing) the baseline stayed within −1.78 to +1.64 mV of `vref`, `inject_held
 - The 0.74 mV difference on a 48 fC pulse in the first kickback bench was not traced.
 - The self-triggered benches, the kickback bench at ss, ff and sf and the curves are outside
   CI (`make self-trigger-runs`, `make discriminator-runs`, `make self-trigger-curves`), with
-  the results of 2026-12-24 above.
+  the results of 2026-12-25 in the note on the servo offset above.
