@@ -69,9 +69,10 @@ In normal mode (`test` low) a detector pulse gives a positive pulse on `shaper_o
 100 ns after the charge arrives, and `held` keeps its maximum. `pd_reset_ext` clears the
 detector to `vref` through gating only, with no flop in the path, and the ADC reads `held`
 against `vref`. The servo keeps the shaper baseline at `vref` for any detector leakage. With
-mismatch the baseline lies within −1.8 to +1.6 mV of `vref` (ten samples at each corner,
-sigma about 1 mV), so `held` less `vref` follows small charges: a 4 fC pulse reads 9.4 to
-12.0 mV/fC, against 10.2 to 11.5 mV/fC at the shaper peak for 16 fC.
+mismatch the baseline lies within −1.8 to +1.6 mV of `vref` (bench `inject` in the run named
+under Results, ten samples at each corner, sigma about 1 mV), so `held` less `vref` follows
+small charges: a 4 fC pulse reads 9.45 to 12.0 mV/fC, against 10.2 to 11.5 mV/fC at the
+shaper peak for 16 fC.
 
 In test mode (`test` high) each rising `start` runs one injection:
 
@@ -106,7 +107,7 @@ own:
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone of commit 80b82d9 on 2026-12-24 (`signoff run`
+Figures from `bash .ci/run` in a clean clone of commit b9446cc on 2026-12-25 (`signoff run`
 of each configuration), worst over the four corners of the specification (tt_27C_3v3,
 ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6) unless a corner is named. The view says what was
 simulated: "extracted" means rgc_core, div_mirror, the shaper, the peak detector and the
@@ -120,31 +121,34 @@ cells.
 | Parameter | Limit | Figure | Where | View |
 |---|---|---|---|---|
 | ENC, 50 pF and 100 nA detector | at most 5000 e- | 3337 e- | ff_85C_3v6 | extracted, .noise |
-| ENC at typical (stretch) | at most 3500 e- | 3102 e- | tt_27C_3v3 | extracted, .noise |
-| Charge gain at the shaper peak | 8 to 16 mV/fC | 10.35 to 11.63 mV/fC | all corners | extracted |
-| Peaking time | 90 to 110 ns | 98.9 ns | tt_27C_3v3 | extracted |
-| Baseline shift, leakage 0 to 500 nA | at most 10 mV | 0.40 mV | ss_m40C_3v0 | extracted |
-| Gain change, leakage 0 to 500 nA | at most 5 % | 0.12 % | tt_27C_3v3 | extracted |
-| Internal 16 fC injection against the bench source, 10 mismatch samples a corner | at most 15 % | 10.17 % | ss_m40C_3v0 sample 2 | extracted |
+| ENC at typical (stretch) | at most 3500 e- | 3099 e- | tt_27C_3v3 | extracted, .noise |
+| Charge gain at the shaper peak | 8 to 16 mV/fC | 10.23 to 11.50 mV/fC | all corners | extracted |
+| Peaking time | 90 to 110 ns | 100.4 ns | tt_27C_3v3 | extracted |
+| Baseline shift, leakage 0 to 500 nA | at most 10 mV | 0.042 mV | ss_m40C_3v0 | extracted |
+| Gain change, leakage 0 to 500 nA | at most 5 % | 0.11 % | tt_27C_3v3 | extracted |
+| Internal 16 fC injection against the bench source, at the shaper peak, 10 mismatch samples a corner | at most 15 % | 9.92 % | ff_85C_3v6 sample 4 | extracted |
+| The same, read as `held` at `ready` less `vref` in the test-mode timing | within 15 % | −10.05 to +9.92 % | ff sample 3, ss sample 3 | extracted |
+| Shaper baseline less `vref`, the same samples | within 5 mV | −1.77 to +1.63 mV | ff sample 3, ss sample 1 | extracted |
+| `held` less `vref` per charge for 4 fC, the same samples | 8 to 16 mV/fC | 9.45 to 12.00 mV/fC | ff sample 3, sf sample 2 | extracted |
 | Droop from 200 mV over 2 us | at most 2 mV | 0.001 mV | ff_85C_3v6 | extracted |
-| Servo loop phase margin | at least 60 deg | 81.7 deg | sf_m40C_3v6 | extracted |
+| Servo loop phase margin | at least 60 deg | 77.7 deg | ff_85C_3v6 | extracted |
 | Booster loop phase margin, 20 and 50 pF | at least 45 deg | 70.1 deg | sf_m40C_3v6 | extracted |
-| Shaper loop phase margin | at least 45 deg | 82.7 deg | ff_85C_3v6 | extracted |
+| Shaper loop phase margin | at least 45 deg | 82.1 deg | ff_85C_3v6 | extracted |
 | Peak detector loop phase margin, 0.1 to 65 uA | at least 45 deg | 57.5 deg | sf_m40C_3v6 | extracted |
-| Start-up to a baseline within 5 mV | at most 200 us | 141 us | ss_m40C_3v0 | extracted, sequencer as cell transistors |
-| Held peak per charge, whole channel | 8 to 16 mV/fC | 10.27 to 11.56 mV/fC | all corners | extracted, sequencer as cell transistors |
-| Test-mode error, held at `ready` against the detector pulse | at most 15 % | 10.22 % | ff_85C_3v6 | extracted, sequencer as cell transistors |
+| Start-up to a baseline within 5 mV | at most 200 us | 133 us | ss_m40C_3v0 | extracted, sequencer as cell transistors |
+| Held peak per charge, whole channel, `held` less `vref` | 8 to 16 mV/fC | 9.99 to 11.32 mV/fC | all corners | extracted, sequencer as cell transistors |
+| Test-mode error, held at `ready` against the detector pulse | at most 15 % | 10.34 % | ss_m40C_3v0 | extracted, sequencer as cell transistors |
 | `hit_seen` set by the injected pulse, low before it | set | set | all corners | extracted, sequencer as cell transistors |
 | Idle power, both supplies, clock running | at most 3.5 mW | 2.08 mW | tt_27C_3v3 | extracted, sequencer as cell transistors |
 | `ready` low after `start` falls, `start` 2 ns after a clock edge | at most 3 us | 0.99 ns | ss_m40C_3v0 | extracted, sequencer as cell transistors |
 | `pd_reset_ext` to `pd_reset` | at most 50 ns | 1.06 ns | ss_m40C_3v0 | extracted, sequencer as cell transistors |
 | Held drift over 50 us of tracking | at most 3.5 mV | 2.51 mV | ff_85C_3v6 | extracted |
 | Least saturation margin at rest | at least 100 mV | 138 mV | ss_m40C_3v0 | extracted |
-| Model charge gain against transistors | at most 5 % | 0.43 % | tt_27C_3v3 | model and extracted |
-| Compiled model against its own equations, comparator trip included | at most 1 % | 0.018 % | ss_m40C_3v0 | model |
+| Model charge gain against transistors | at most 5 % | 0.35 % | ss_m40C_3v0 | model and extracted |
+| Compiled model against its own equations, comparator trip included | at most 1 % | 0.019 % | sf_m40C_3v6 | model |
 | Model comparator against the discriminator: trip and release, delays | at most 200 µV, 2 % | 11.9 µV, 0.054 % | sf, ff | model and schematic |
-| Model charge gain | 8 to 16 mV/fC | 10.30 to 11.58 mV/fC | all corners | model |
-| Held INL, 10,000 to 200,000 e- (stretch) | at most 1 % | 0.064 % | sf_m40C_3v6 | model |
+| Model charge gain | 8 to 16 mV/fC | 10.18 to 11.46 mV/fC | all corners | model |
+| Held INL, 10,000 to 200,000 e- (stretch) | at most 1 % | 0.067 % | sf_m40C_3v6 | model |
 | Tester checks failed, around the model, injections judged at 2 %, `hit_seen` and one self-triggered event | 0 | 0 | tt_27C_3v3 | model and RTL |
 | Tester checks failed, around the transistors | 0 | 0 | tt_27C_3v3 | extracted and RTL |
 | Outputs unknown after reset | 0 | 0 | | RTL |
@@ -155,28 +159,28 @@ cells.
 | Discriminator hysteresis, the same samples | 3 to 10 mV | 4.07 to 8.44 mV | ss, ff | schematic |
 | Discriminator delay at 10 and 100 mV overdrive | at most 40 and 15 ns | 27.0 and 9.6 ns | ff, ss | schematic |
 | Discriminator current from `vdd` and input capacitance | at most 60 µA and 100 fF | 53.6 µA, 79.4 fF | sf, ff | schematic |
-| Kickback on `shaper_out`, 16 fC | at most 0.5 mV | 0.118 mV | tt_27C_3v3 | extracted and schematic |
-| Self-triggered 16 fC event against normal mode | at most 2 % | 0.36 % | tt_27C_3v3 | extracted, sequencer as cell transistors |
-| `hit` to the detector's reset | at most 10 ns | 1.03 ns | tt_27C_3v3 | extracted, sequencer as cell transistors |
+| Kickback on `shaper_out`, 16 fC | at most 0.5 mV | 0.113 mV | tt_27C_3v3 | extracted and schematic |
+| Self-triggered 16 fC event against normal mode | at most 2 % | 0.37 % | tt_27C_3v3 | extracted, sequencer as cell transistors |
+| `hit` to the detector's reset | at most 10 ns | 1.02 ns | tt_27C_3v3 | extracted, sequencer as cell transistors |
 | Threshold for 1 Hz of noise triggers, an estimate | 10,000 to 30,000 e- | 15,600 to 19,700 e- | sf, ff | extracted, .noise |
 
 The drawn blocks' own rows, each on the extracted block alone: booster loop margin 70.3 deg,
-mirror error 0.113 %, shaper loop margin 83.0 deg, droop 0.001 mV and injected charge
+mirror error 0.113 %, shaper loop margin 82.4 deg, droop 0.001 mV and injected charge
 9.92 % off 16 fC (limits in the README).
 
 Further figures of the same run, with no limit:
 
-- ENC contributions at tt: the booster 2477 e-, the diverting mirror 1001 e-, the detector's
-  shot noise 263 e-, each alone. The rest of the total in quadrature comes from the shaper and
+- ENC contributions at tt: the booster 2457 e-, the diverting mirror 1017 e-, the detector's
+  shot noise 265 e-, each alone. The rest of the total in quadrature comes from the shaper and
   the other blocks.
-- Supply sensitivity: a 1 mV, 2 ns step on `vdd` moves `shaper_out` by -523 mV at tt, the
+- Supply sensitivity: a 1 mV, 2 ns step on `vdd` moves `shaper_out` by -517 mV at tt, the
   same as -47.7 fC of detector charge per mV. `in` follows `vdd`, because the booster holds its
   source-gate voltage, so the 50 pF of the detector passes C dV into the shaper. The
   specification sets no limit on it. Supplies for the channel must be quiet to a level that
   this figure sets (for example 0.1 mV of `vdd` noise in the shaper's band is about 5 fC).
-- Noise held in normal mode: the shaper output carries 4.83 to 5.53 mV rms of noise (from
+- Noise held in normal mode: the shaper output carries 4.77 to 5.46 mV rms of noise (from
   .noise, sf and ff). A detector that tracks the baseline holds its maximum, which after 2 us
-  of tracking was 14.2 to 15.8 mV and after 50 us 16.3 to 18.9 mV above the baseline (bench
+  of tracking was 14.0 to 15.5 mV and after 50 us 16.2 to 18.7 mV above the baseline (bench
   `pd_drift_noise`, one seeded record a corner, so about three sigma; an estimate, because
   devices are silent in a transient). Normal-mode readings therefore carry this pedestal when
   the detector tracks long before an event.
@@ -186,12 +190,13 @@ Further figures of the same run, with no limit:
 - Pedestal of the peak detector, from a scratch deck of the detector alone (1 kOhm source,
   5 pF load, schematic, 2026-12-24): a 15 mV pulse reads 1.27 to 1.42 mV low, a 150 mV pulse
   2.47 to 3.08 mV low and a 550 mV pulse 6.1 to 8.1 mV low at the four corners.
-- Transistor INL at tt, 10,000 to 200,000 e-: 0.094 % (`make transistor-inl` on 2026-12-24,
-  extracted blocks as in this run), beside the model's 0.031 % at tt.
-- Model speed: the tester's sequence with two readings an injection and one self-triggered event took 1295 s on the
-  transistor front end and 1.99 s on the model in the same run of bench `tester_speed` at tt,
-  a speed-up of 649. Both runs had the sequencer as RTL in d_cosim, and the run shared the
-  machine with every other run of the sign-off, so the figure moves with the load.
+- Transistor INL at tt, 10,000 to 200,000 e-: 0.049 % (`make transistor-inl` on 2026-12-25,
+  extracted blocks as in this run), beside the model's 0.029 % at tt.
+- Model speed: the tester's sequence with two readings an injection and one self-triggered
+  event took 956 s on the transistor front end and 2.1 s on the model in the same run of bench
+  `tester_speed` at tt, a speed-up of 455. Both runs had the sequencer as RTL in d_cosim, and
+  the run shared the machine with every other run of the sign-off, so the figure moves with the
+  load.
 
 ## Self-triggered readout
 
@@ -209,18 +214,18 @@ while it waits. Its figures at the four corners, 10 mismatch samples each (bench
 | `hit` to the detector's reset, through the gating and level shifter (tt) | 1.0 ns | 10 ns |
 | current from `vdd` | 53.6 µA | 60 µA |
 | input capacitance | 79.4 fF | 100 fF |
-| kickback on `shaper_out`, 16 fC | 0.29 mV (ss, `make discriminator-runs`) | 0.5 mV |
+| kickback on `shaper_out`, 16 fC | 0.28 mV (ss, `make discriminator-runs` on 2026-12-25) | 0.5 mV |
 
 **Threshold against charge.** The smallest charge whose pulse fires the discriminator, by
-bisection (`make self-trigger-curves`, transistor front end with the sequencer's gating as an
-ideal latch, no noise or mismatch):
+bisection (`make self-trigger-curves` on 2026-12-25, transistor front end with the sequencer's
+gating as an ideal latch, no noise or mismatch):
 
 | `vth` − `vref` | tt | ss_m40C_3v0 | ff_85C_3v6 |
 |---|---|---|---|
-| 20 mV | 2.05 fC | 1.93 fC | 2.17 fC |
-| 50 mV | 4.83 fC | 4.59 fC | 5.12 fC |
-| 100 mV | 9.50 fC | 9.02 fC | 10.03 fC |
-| 200 mV | 18.8 fC | 17.8 fC | 19.9 fC |
+| 20 mV | 1.94 fC | 1.85 fC | 2.04 fC |
+| 50 mV | 4.75 fC | 4.54 fC | 5.04 fC |
+| 100 mV | 9.45 fC | 9.02 fC | 9.98 fC |
+| 200 mV | 18.8 fC | 17.9 fC | 20.0 fC |
 
 ![Threshold charge against vth](plots/self_trigger_threshold.png)
 
@@ -231,12 +236,12 @@ before the event (same run):
 
 | Charge over the threshold charge | 1.03 | 1.1 | 1.25 | 1.5 | 1.75 | 2 | 2.5 | 4 |
 |---|---|---|---|---|---|---|---|---|
-| tt, % | −18.5 | −10.8 | −4.5 | −1.1 | 0.0 | +0.2 | +0.4 | +0.2 |
-| ss_m40C_3v0, % | −16.6 | −9.3 | −3.8 | −1.3 | −0.4 | −0.1 | +0.1 | +0.1 |
-| ff_85C_3v6, % | −19.6 | −11.9 | −5.2 | −1.7 | −0.4 | +0.1 | +0.3 | +0.1 |
+| tt, % | −18.2 | −10.3 | −4.2 | −0.9 | 0.0 | +0.4 | +0.4 | +0.2 |
+| ss_m40C_3v0, % | −15.8 | −8.6 | −3.4 | −1.1 | −0.3 | 0.0 | +0.2 | +0.1 |
+| ff_85C_3v6, % | −18.8 | −11.3 | −4.7 | −1.3 | −0.2 | +0.1 | +0.4 | +0.2 |
 
-Events above 1.75 times the threshold charge read within 0.5 %. The +0.1 to +0.4 % well clear
-of the threshold is the floor of the comparison, part of it numerical.
+Events above 1.75 times the threshold charge read within 0.5 %. The 0 to +0.4 % well clear of
+the threshold is the floor of the comparison, part of it numerical.
 
 ![Held error near the threshold](plots/self_trigger_near_threshold.png)
 
@@ -247,7 +252,7 @@ pixel read at once is dead for about 28 µs an event.
 
 **Pile-up.** The detector keeps the maximum until `pd_hold`, so a second event in the 2 to 3 µs
 before it is not added but compared. Two equal 16 fC events 0.5, 1 and 2 µs apart read 100.1 to
-100.25 % of one event at tt, ss and ff (same run). A larger second event would be read in place
+100.3 % of one event at tt, ss and ff (same run). A larger second event would be read in place
 of the first.
 
 **After an overload.** A 320 fC overload leaves the baseline low while it recovers, and an event
@@ -256,12 +261,12 @@ without the overload, by the wait after the overload (same run):
 
 | Wait | 10 µs | 15 µs | 20 µs | 30 µs | 50 µs |
 |---|---|---|---|---|---|
-| tt, % | −1.37 | −0.88 | −0.52 | −0.12 | +0.11 |
-| ss_m40C_3v0, % | −1.52 | −1.08 | −0.74 | −0.28 | +0.03 |
-| ff_85C_3v6, % | −1.23 | −0.65 | −0.26 | +0.05 | +0.25 |
+| tt, % | −1.81 | −1.48 | −1.07 | −0.43 | +0.09 |
+| ss_m40C_3v0, % | −1.78 | −1.55 | −1.22 | −0.62 | −0.05 |
+| ff_85C_3v6, % | −1.81 | −1.39 | −0.86 | −0.18 | +0.25 |
 
 With the readout of the overload and SETTLE at 20 µs, the first event the channel accepts comes
-about 30 µs after the overload, where the error is under 0.3 %. A shorter SETTLE trades that
+about 30 µs after the overload, where the error is under 0.7 %. A shorter SETTLE trades that
 error for dead time.
 
 ![Error after an overload against the wait](plots/self_trigger_settle.png)
@@ -275,10 +280,10 @@ the run named under Results):
 
 | Corner | noise σ, mV | ν0, MHz | threshold for 1 Hz | rate at `vref` + 20 mV |
 |---|---|---|---|---|
-| tt_27C_3v3 | 5.45 | 4.88 | 32.2 mV, 18,300 e- | 12.8 kHz |
-| ss_m40C_3v0 | 5.15 | 4.86 | 30.6 mV, 16,700 e- | 6.9 kHz |
-| ff_85C_3v6 | 5.53 | 4.89 | 32.7 mV, 19,700 e- | 15.1 kHz |
-| sf_m40C_3v6 | 4.83 | 5.45 | 29.1 mV, 15,600 e- | 3.6 kHz |
+| tt_27C_3v3 | 5.38 | 4.77 | 31.8 mV, 18,300 e- | 11.0 kHz |
+| ss_m40C_3v0 | 5.08 | 4.75 | 30.3 mV, 16,700 e- | 5.8 kHz |
+| ff_85C_3v6 | 5.46 | 4.78 | 32.3 mV, 19,700 e- | 13.0 kHz |
+| sf_m40C_3v6 | 4.77 | 5.32 | 28.8 mV, 15,600 e- | 3.0 kHz |
 
 Near 1 Hz the rate falls by a decade for every 2.4 mV of threshold, so a pixel whose threshold
 sits 6 mV low fires about 180 times more often.
@@ -291,10 +296,10 @@ discriminator, servo, bias and level shifters, the other blocks extracted):
 
 | Case | Corner | Held against the twin | Run |
 |---|---|---|---|
-| 16 fC, 1.45 µs into ARMED | tt_27C_3v3 | 0.36 % | row `self_trigger_held`, the run named under Results |
-| the same | ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6 | 0.32, 0.58, 0.61 % | `make self-trigger-runs`, 2026-12-24 |
-| 16 fC, 39 µs into ARMED | ff_85C_3v6 | 0.55 % | the same |
-| 16 fC at the first ARMED, 30 µs after 320 fC | tt_27C_3v3 | 0.42 % | the same |
+| 16 fC, 1.45 µs into ARMED | tt_27C_3v3 | 0.37 % | row `self_trigger_held`, the run named under Results |
+| the same | ss_m40C_3v0, ff_85C_3v6, sf_m40C_3v6 | 0.34, 0.66, 0.50 % | `make self-trigger-runs`, 2026-12-25 |
+| 16 fC, 39 µs into ARMED | ff_85C_3v6 | 0.58 % | the same |
+| 16 fC at the first ARMED, 30 µs after 320 fC | tt_27C_3v3 | 0.41 % | the same |
 
 ## Curves
 

@@ -1033,7 +1033,9 @@ of up to 20 ns, about 22 core-seconds a sample with eight runs at once (`signoff
 `inject`, 2026-12-25). The single 1.6 us transient at 1 ns steps that it replaces took about 20
 core-seconds a sample alone (note above). The run of 80b82d9 took 195 core-minutes and 29.2
 minutes. This run's transistor run of `tester_speed` took 1028 s against 1295 s there, and no
-other bench was timed alone in both, so the rest of the difference is not traced.
+other bench was timed alone in both, so the rest of the difference is not traced. The CI run of
+b9446cc (kickback deck on KLU, same conditions) took 21 min 48 s with 8,593 core-seconds of user
+and 96 of system time, about 145 core-minutes, and read the same table.
 
 ## Open points
 
