@@ -123,23 +123,21 @@ INJECT_READ = 4.7e-6
 SMALL_CHARGE_FC = 4.0
 
 
-def held_reading(path):
-    """held at the reading time less vref, as the tester's ADC reads it."""
+def inject_reading(path):
+    """Shaper peak, held at the reading time less vref, and the baseline less vref of one run."""
     plot = read_raw(path)[-1]
-    time = plot["time"]
-    return sample(time, plot["v(held)"], INJECT_READ) - sample(time, plot["v(vref)"], INJECT_READ)
+    time, reference = plot["time"], plot["v(vref)"]
+    window = (INJECT_EVENT - 0.5e-6, INJECT_EVENT - 0.01e-6)
+    peak = find_peak(time, plot["v(shaper_out)"], window, INJECT_EVENT, "positive")
+    held = sample(time, plot["v(held)"], INJECT_READ) - sample(time, reference, INJECT_READ)
+    inside = (time >= window[0]) & (time <= window[1])
+    return peak, held, peak.baseline - float(np.mean(reference[inside]))
 
 
 def inject(folder):
-    bench = shaper_peak(folder / "inject_bench.raw", INJECT_EVENT)
-    internal = shaper_peak(folder / "inject_internal.raw", INJECT_EVENT)
-    held_bench = held_reading(folder / "inject_bench.raw")
-    held_internal = held_reading(folder / "inject_internal.raw")
-    held_small = held_reading(folder / "inject_small.raw")
-
-    # BASELINE AGAINST THE DETECTOR'S RESET LEVEL
-    time, reference = waveform(folder / "inject_bench.raw", "v(vref)")
-    offset = bench.baseline - baseline(time, reference, INJECT_EVENT, (0.5e-6, 0.01e-6))
+    bench, held_bench, offset = inject_reading(folder / "inject_bench.raw")
+    internal, held_internal, _ = inject_reading(folder / "inject_internal.raw")
+    _, held_small, _ = inject_reading(folder / "inject_small.raw")
     return {"error_pct": abs(internal.amplitude / bench.amplitude - 1) * 100,
             "held_error_pct": (held_internal / held_bench - 1) * 100,
             "baseline_offset_mv": offset * 1e3,
